@@ -1,0 +1,52 @@
+passband tone, narrow range: gain at 0.25 fc, supply power
+.include cells/ladder.spice
+
+.param fs=160k
+.param period={1/fs}
+.param tone={fs/128}
+.param amplitude=0.25
+.param cycles=288
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+vclk clkx 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+rclk clkx clk 50
+vrange rangex 0 0
+rrange rangex range 50
+
+* 1 vpp differential at the output, from 1 kohm differential
+vinp sp 0 sin(0.9 {amplitude} {tone})
+vinn sn 0 sin(0.9 {-amplitude} {tone})
+rinp sp inp 500
+rinn sn inn 500
+
+xdut inp inn outp outn clk range ibias vdd 0 ladder
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.tran 125n 1.8m
+
+.control
+save v(outp) v(outn) v(vdd) i(vdd)
+run
+
+* supply power over the measured record, 160 to 288 cycles
+let supply = -v(vdd)*i(vdd)
+meas tran pavg avg supply from=1m to=1.8m
+if pavg <= 0
+  echo "error: no supply power measured"
+  quit 1
+end
+let power = pavg*1e6
+echo "power_uw = $&power"
+
+let points = length(time)
+let per_cycle = points/288
+echo "time_points = $&points"
+echo "points_per_cycle = $&per_cycle"
+
+set wr_singlescale
+set wr_vecnames
+wrdata out.txt v(outp) v(outn)
+.endc
+.end

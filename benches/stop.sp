@@ -1,0 +1,45 @@
+stopband tone at 2.2 fc, wide then narrow range
+.include cells/ladder.spice
+
+.param fs=640k
+.param wide=1
+.param period={1/fs}
+.param tone={11*fs/160}
+.param amplitude=0.25
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+vclk clkx 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+rclk clkx clk 50
+vrange rangex 0 {wide*vdd}
+rrange rangex range 50
+
+vinp sp 0 sin(0.9 {amplitude} {tone})
+vinn sn 0 sin(0.9 {-amplitude} {tone})
+rinp sp inp 500
+rinn sn inn 500
+
+xdut inp inn outp outn clk range ibias vdd 0 ladder
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save v(outp) v(outn)
+set wr_singlescale
+set wr_vecnames
+
+* 160 settling cycles and 160 measured, 11 tone periods
+tran 31.25n 500u
+let points = length(time)
+echo "time_points = $&points"
+wrdata wide.txt v(outp) v(outn)
+
+alterparam fs=160k
+alterparam wide=0
+reset
+tran 125n 2m
+let points = length(time)
+echo "time_points = $&points"
+wrdata narrow.txt v(outp) v(outn)
+.endc
+.end
