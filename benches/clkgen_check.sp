@@ -1,0 +1,192 @@
+clkgen_check: two-phase clock into the filter switch gates, 640 and 160 khz
+
+.param period=1.5625u
+
+vsup vdd 0 {vdd}
+vown vdd vdd_dut 0
+vclk clkx 0 pulse(0 {vdd} {period/4} 2n 2n {period/2-2n} {period})
+rclk clkx clk 50
+cw_clk clk 0 10f
+
+xdut clk p1 p1d p1db p2 p2d p2db vdd_dut 0 clkgen
+
+* switch channels sit near vcmi (top plate) and vcmo (transmission gates)
+vtop top 0 {0.28*vdd}
+vmid mid 0 {0.5*vdd}
+
+* top-plate switches: 40 nfet_01v8_lvt w=1 l=0.15 per phase, as four of w=10
+xl1a top p1 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1b top p1 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1c top p1 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1d top p1 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2a top p2 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2b top p2 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2c top p2 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2d top p2 top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* transmission gates: 40 nfet_01v8_lvt w=1 l=0.15 and 40 pfet_01v8_lvt w=2 l=0.35 per phase
+xl1da mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1db mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1dc mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1dd mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2da mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2db mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2dc mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl2dd mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xl1ba mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl1bb mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl1bc mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl1bd mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl2ba mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl2bb mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl2bc mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xl2bd mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* op-amp cmfb switches: 12 nfet w=0.42 l=0.15 and 6 pfet w=0.42 l=0.35 per phase
+xl1ca mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xl1cb mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xl1cc mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xl2ca mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xl2cb mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xl2cc mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+
+* clock wiring in the filter
+cw_p1 p1 0 50f
+cw_p1d p1d 0 50f
+cw_p1db p1db 0 50f
+cw_p2 p2 0 50f
+cw_p2d p2d 0 50f
+cw_p2db p2db 0 50f
+
+.control
+set num_threads=1
+
+* four cycles at each clock; cycles 2 and 3 are measured
+foreach period 1.5625e-6 6.25e-6
+  alterparam period = $period
+  reset
+  save v(vdd) i(vown) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db)
+  let step = $period / 50
+  let stop = 4 * $period
+  tran $&step $&stop
+  let narrow = $period gt 2e-6
+
+  let supply = v(vdd)[0]
+  let half = supply / 2
+  let low = supply / 10
+  let high = supply - low
+  let start = 1.5 * $period
+  let finish = 3.5 * $period
+
+* average supply power from mid clock-high to mid clock-high, where nothing switches
+  let charge = -1
+  meas tran charge integ i(vown) from=$&start to=$&finish
+  if charge <= 0
+    echo "error: no supply charge measured"
+    quit 1
+  end
+  let power = supply * charge / (finish - start)
+
+* crossings at half supply and 10-90 edges, two of each after the start
+  let gap = 1
+  let delay = 1
+  let slowest = 0
+  let fastest = 1
+  foreach k 1 2
+    foreach node p1 p1d p1db p2 p2d p2db
+      let up = -1
+      meas tran up when v($node)=$&half rise=$k td=$&start
+      let down = -1
+      meas tran down when v($node)=$&half fall=$k td=$&start
+      let rising = -1
+      meas tran rising trig v($node) val=$&low rise=$k td=$&start targ v($node) val=$&high rise=$k td=$&start
+      let falling = -1
+      meas tran falling trig v($node) val=$&high fall=$k td=$&start targ v($node) val=$&low fall=$k td=$&start
+      if up < 0 or down < 0 or rising <= 0 or falling <= 0
+        echo "error: $node is missing edge $k"
+        quit 1
+      end
+      let {$node}_up = up
+      echo "# $node $k up $&up down $&down rise $&rising fall $&falling"
+      let {$node}_down = down
+      if rising > slowest
+        let slowest = rising
+      end
+      if falling > slowest
+        let slowest = falling
+      end
+      if rising < fastest
+        let fastest = rising
+      end
+      if falling < fastest
+        let fastest = falling
+      end
+    end
+
+* phase 1 to phase 2: last of group 1 off against first of group 2 on
+    let off = p1_down
+    if p1d_down > off
+      let off = p1d_down
+    end
+    if p1db_up > off
+      let off = p1db_up
+    end
+    let on = p2_up
+    if p2d_up < on
+      let on = p2d_up
+    end
+    if p2db_down < on
+      let on = p2db_down
+    end
+    if on - off < gap
+      let gap = on - off
+    end
+
+* phase 2 to phase 1
+    let off = p2_down
+    if p2d_down > off
+      let off = p2d_down
+    end
+    if p2db_up > off
+      let off = p2db_up
+    end
+    let on = p1_up
+    if p1d_up < on
+      let on = p1d_up
+    end
+    if p1db_down < on
+      let on = p1db_down
+    end
+    if on - off < gap
+      let gap = on - off
+    end
+
+    if p1d_down - p1_down < delay
+      let delay = p1d_down - p1_down
+    end
+    if p2d_down - p2_down < delay
+      let delay = p2d_down - p2_down
+    end
+  end
+
+  let value = gap * 1e9
+  echo "gap_ns = $&value"
+  let value = delay * 1e9
+  echo "delay_ns = $&value"
+  let value = slowest * 1e9
+  echo "edge_ns = $&value"
+  let value = fastest * 1e9
+  echo "edge_fast_ns = $&value"
+  let value = power * 1e6
+  if narrow
+    echo "power_narrow_uw = $&value"
+  else
+    echo "power_uw = $&value"
+  end
+  let points = length(time)
+  echo "time_points = $&points"
+  let value = points / 4
+  echo "points_per_cycle = $&value"
+end
+.endc
+.end

@@ -1,0 +1,82 @@
+* non-overlapping two-phase clock with delayed phases and complements
+.subckt clkgen clk p1 p1d p1db p2 p2d p2db vdd vss
+
+* clock input
+xin clk clkb vdd vss clkgen_inv
+xbuf clkb clki vdd vss clkgen_inv
+
+* phase 1 runs while clk is high, phase 2 while it is low
+xph1 clkb busy2 p1 p1d p1db busy1 vdd vss clkgen_phase
+xph2 clki busy1 p2 p2d p2db busy2 vdd vss clkgen_phase
+
+* wire load
+cw_clkb clkb vss 2f
+cw_clki clki vss 2f
+cw_busy1 busy1 vss 5f
+cw_busy2 busy2 vss 5f
+.ends clkgen
+
+* one phase: starts when clkn and other are both low
+.subckt clkgen_phase clkn other p pd pdb busy vdd vss
+
+* start and top-plate phase
+xstart clkn other start vdd vss clkgen_nor
+xpre start pb vdd vss clkgen_inv
+xpn p pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
+xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ placeholder
+
+* delayed phase
+* the delay is rc from the phase output, so it holds across corners better than a gate chain
+xrlate p late vss sky130_fd_pr__res_high_po_0p35 l=100 $ placeholder
+xclate late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ placeholder
+xsense late lateb vdd vss clkgen_sense
+xhold pb lateb held vdd vss clkgen_nand
+xmid held heldb vdd vss clkgen_inv
+xdn pd heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
+xdp pd heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ placeholder
+xagain heldb heldc vdd vss clkgen_inv
+xdbn pdb heldc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ placeholder
+xdbp pdb heldc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ placeholder
+
+* non-overlap delay, from pdb because it turns off last
+xrguard pdb guard vss sky130_fd_pr__res_high_po_0p35 l=300 $ placeholder
+xcguard guard vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ placeholder
+xbusy guard busy vdd vss clkgen_sense
+
+* wire load
+cw_start start vss 1f
+cw_pb pb vss 2f
+cw_late late vss 2f
+cw_lateb lateb vss 1f
+cw_held held vss 1f
+cw_heldb heldb vss 2f
+cw_heldc heldc vss 2f
+cw_guard guard vss 2f
+.ends clkgen_phase
+
+* gates
+.subckt clkgen_inv a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+.ends clkgen_inv
+
+.subckt clkgen_sense a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ placeholder
+.ends clkgen_sense
+
+.subckt clkgen_nor a b y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpa stack a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one small gate
+xpb y b stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as xpa
+cw_stack stack vss 0.5f
+.ends clkgen_nor
+
+.subckt clkgen_nand a b y vdd vss
+xna y a stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnb stack b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+cw_stack stack vss 0.5f
+.ends clkgen_nand
