@@ -58,9 +58,10 @@ cw_p2 p2 0 50f
 cw_p2d p2d 0 50f
 cw_p2db p2db 0 50f
 
+.option trtol=1
+
 .control
 set num_threads=1
-option trtol=1
 
 * four cycles at each clock; cycles 2 and 3 are measured
 foreach period 1.5625e-6 6.25e-6

@@ -23,7 +23,7 @@ cw_busy2 busy2 vss 5f
 xstart clkn other start vdd vss clkgen_nor
 xpre start pb vdd vss clkgen_inv
 xpn p pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
-xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ placeholder
+xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ placeholder
 
 * delayed phase
 * the delay is rc from the phase output, so it holds across corners better than a gate chain
@@ -32,11 +32,11 @@ xclate late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ placeholder
 xsense late lateb vdd vss clkgen_sense
 xhold pb lateb held vdd vss clkgen_nand
 xmid held heldb vdd vss clkgen_inv
-xdn pd heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
-xdp pd heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ placeholder
+xdn pd heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
+xdp pd heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ placeholder
 xagain heldb heldc vdd vss clkgen_inv
 xdbn pdb heldc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ placeholder
-xdbp pdb heldc vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ placeholder
+xdbp pdb heldc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ placeholder
 
 * non-overlap delay, from pdb because it turns off last
 xrguard pdb guard vss sky130_fd_pr__res_high_po_0p35 l=270 $ placeholder

@@ -1,0 +1,87 @@
+range switch with the input at zero: range up, clock up, clock down, range down
+.include cells/ladder.spice
+
+.param slow=6.25u
+.param fast=1.5625u
+
+* step times; each clock change is made at a rising edge of both clocks,
+* with the select moved while both are low
+.param t1=1000u
+.param t2=1600u
+.param t3=1750u
+.param t4=2350u
+.param t_end=2950u
+
+vdd vdd 0 {vdd}
+iref vdd ibias 1u
+
+* narrow to wide: raise range, then speed the clock up
+* wide to narrow: slow the clock down, then lower range
+vslow slowx 0 pulse(0 1 0 2n 2n {slow/2-2n} {slow})
+vfast fastx 0 pulse(0 1 0 2n 2n {fast/2-2n} {fast})
+vsel sel 0 pwl(0 0 {t2-fast/4} 0 {t2-fast/4+1n} 1 {t3-fast/4} 1 {t3-fast/4+1n} 0)
+bclk clkx 0 v = {vdd}*(v(sel)*v(fastx) + (1 - v(sel))*v(slowx))
+rclk clkx clk 50
+vrange rangex 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t4} {vdd} {t4+2n} 0)
+rrange rangex range 50
+
+* input at zero
+vin sin 0 0.9
+rinp sin inp 500
+rinn sin inn 500
+
+xdut inp inn outp outn clk range ibias vdd 0 ladder
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3)
+tran 125n 2950u
+
+let cm1 = 0.5*(v(xdut.u1p) + v(xdut.u1n)) - v(xdut.vcmo)
+let cm2 = 0.5*(v(xdut.u2p) + v(xdut.u2n)) - v(xdut.vcmo)
+let cm3 = 0.5*(v(outp) + v(outn)) - v(xdut.vcmo)
+let bias1 = v(xdut.ib1)
+let bias2 = v(xdut.ib2)
+let bias3 = v(xdut.ib3)
+
+* bias references: narrow after 160 settling cycles, wide at the end of the
+* fast dwell; each sample is 10 ns before a rising clock edge
+let narrow_at = 1000e-6 - 10e-9
+let wide_at = 1750e-6 - 10e-9
+foreach node bias1 bias2 bias3
+  meas tran narrow_$node find $node at=$&narrow_at
+  meas tran wide_$node find $node at=$&wide_at
+end
+
+* 64 cycles of the clock in force after each step
+let step_at = vector(4)
+let step_at[0] = 1000e-6 + 64*6.25e-6 - 10e-9
+let step_at[1] = 1600e-6 + 64*1.5625e-6 - 10e-9
+let step_at[2] = 1750e-6 + 64*6.25e-6 - 10e-9
+let step_at[3] = 2350e-6 + 64*6.25e-6 - 10e-9
+foreach step 0 1 2 3
+  let at = step_at[$step]
+  foreach node cm1 cm2 cm3
+    meas tran cm_value find $node at=$&at
+    let error = 1000*abs(cm_value)
+    echo "cm_error_mv = $&error"
+  end
+  foreach node bias1 bias2 bias3
+    meas tran bias_value find $node at=$&at
+    if $step = 3
+      let error = 1000*abs(bias_value - narrow_$node)
+    else
+      let error = 1000*abs(bias_value - wide_$node)
+    end
+    echo "bias_error_mv = $&error"
+  end
+end
+
+let points = length(time)
+let cycles = 544
+let per_cycle = points/cycles
+echo "time_points = $&points"
+echo "points_per_cycle = $&per_cycle"
+.endc
+.end
