@@ -25,13 +25,12 @@ ngspice gives its input-referred differential noise density S(f) from
 filter, op-amp k settles with feedback factor beta_k = CI / (CI + Csum),
 where Csum holds the switched and coupling capacitors on its summing node
 in its integrating phase.  The noise on the summing node is taken through
-one pole at fcl = (pi/2) beta_k GBW and sampled once per period, and each
+one pole at beta_k GBW, whose integral gives the (pi/2) beta_k GBW noise
+bandwidth of a one-pole loop, and sampled once per period, and each
 sample v enters integrator k as a charge Csum v.  The sampled noise is
 folded into 0 to fs/2 (every image m fs +- f), so the in-band flicker
 comes in directly and the white part is spread over the band, and the
-result is weighted by |Csum G_k(f)|^2 over 1 Hz to fc.  Note that the pole
-at (pi/2) beta GBW counts the pi/2 of the noise bandwidth twice, so the
-white part is pessimistic by up to that factor.  Noise of the op-amp
+result is weighted by |Csum G_k(f)|^2 over 1 Hz to fc.  Noise of the op-amp
 output sampled during its hold phase, the switch resistance and the bias
 block are left out.
 
@@ -65,9 +64,9 @@ INTEGRATING = {1: "ci1", 2: "ci2", 3: "ci3"}
 SUMMING = {1: ("cin", "cd1", "c21", "cc13"), 2: ("c12", "c32"), 3: ("c23", "cd3", "cc31")}
 INTEGRATOR_OF = {name: k for k, names in SUMMING.items() for name in names}
 
-# the one-pole weighting already holds the pi/2 of the noise bandwidth, so this
-# factor is margin on the white part
-POLE_OVER_BETA_GBW = math.pi / 2
+# closed-loop pole of a one-pole op-amp; the 1/(1 + (f/pole)^2) weighting adds
+# the pi/2 of the noise bandwidth itself
+POLE_OVER_BETA_GBW = 1.0
 NOISE_START = 1.0
 NOISE_STOP = 100e6
 OP_TOLERANCE = 0.02
@@ -111,7 +110,7 @@ rcm xdut.ctrl cmref 1g
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-xdut inp inn outp outn ib vcmo cks cksb ckt cktb vdd 0 ota
+xdut inp inn outp outn outp outn ib vcmo cks cksb ckt cktb vdd 0 ota
 
 .control
 set num_threads=1
@@ -341,7 +340,7 @@ def estimate():
         f"T = {kelvin:.2f} K, fs = {FS / 1e3:g} kHz, band 0..{FC / 1e3:g} kHz",
         f"# estimate: op-amp density from .noise of one ota, {frequency[0]:g} Hz to {frequency[-1] / 1e6:g} MHz, "
         f"open-loop GBW {gbw / 1e6:.3f} MHz into 2 pF",
-        "# estimate: op-amp noise through a pole at (pi/2) beta GBW (pessimistic by up to pi/2), sampled, "
+        "# estimate: op-amp noise through a one-pole loop at beta GBW, sampled, "
         "folded into 0..fs/2 and taken as a charge Csum v, so the in-band flicker counts directly, "
         f"band from {frequency[0]:g} Hz",
         "# estimate: hold-phase op-amp output noise, switch resistance and bias noise are not included",
