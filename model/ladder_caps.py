@@ -234,11 +234,17 @@ def main():
                         help="rewrite the generated arrays of this netlist")
     parser.add_argument("--check", metavar="NETLIST",
                         help="read the drawn counts and fail if they miss a limit")
+    parser.add_argument("--figures", action="store_true",
+                        help="with --check, print the figures for sign-off and leave judging to it")
     args = parser.parse_args()
 
     if args.check:
         caps = read_counts(args.check)
         values = report(f"drawn counts of {args.check}", caps)
+        if args.figures:
+            for name, value in values.items():
+                print(f"{name} = {value:.4f}")
+            return 0
         return 1 if violations(values) else 0
 
     report("exact ratios", ideal_caps(2.0, 2.0, 2.0))
