@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through
+it at the worst corner, and again later by reading the plan against the
+specification. Each fault below was shown by a failing case, and the plan was
+fixed before the circuits were drawn. No limit was eased. The last column
+names the bench, row or test that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 32 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The DCMFB control node follows the output common mode with a gain of
+       +1. Acting on the first-stage nfet loads gives two inversions, so the
+       common-mode loop is positive and the outputs latch at a rail.
+     - The control node drives an nfet whose current a pfet_01v8_lvt mirror
+       adds into both first-stage outputs (one net inversion). A replica
+       branch sets the level that C3 and C4 sample.
+     - ``loop_wide`` and ``loop_narrow`` fail unless the common-mode return
+       ratio at 10 Hz is positive (negative feedback), with the loop broken
+       at each op-amp output; ``startup`` at every corner. The op-amp
+       transient started with its outputs near either rail is not built yet
+       and is on the pending list.
+   * - R2
+     - serious
+     - With the switches frozen, summing nodes and CMFB control nodes see
+       only capacitors and off switches, so an ac, dc or .noise deck reads
+       its figures at a dead operating point.
+     - Bench-only 1 Gohm paths across each integrating capacitor and across
+       C1/C2, each in series with the level that the capacitor holds.
+     - ``loop_wide``, ``loop_narrow``, ``opamp`` and ``noise`` fail unless the
+       outputs lie within 20 mV of vcmo and the summing nodes within 20 mV
+       of vcmi; ``pm_mismatch`` applies the check to ten samples.
+   * - R3
+     - serious
+     - At ss, 1.62 V and -40 C two stacked pfet_01v8_lvt diodes of the
+       class-AB bias leave no headroom for their sink, and the quiescent
+       output current collapses.
+     - Stack diodes and floating pfets at 0.05 uA per square, each in its own
+       n-well on its source, fed by a plain nfet_01v8_lvt sink.
+     - Rows ``opamp_sink`` (sink drain-source voltage of at least 200 mV) and
+       ``opamp_output_current`` (half to twice the typical output-stage
+       current) at every corner; ``make crossings`` at ss, 1.62 V, 85 C.
+   * - R4
+     - serious
+     - Records that hold no whole number of tone periods give gain errors
+       far above 0.3 dB.
+     - 160 settling cycles, then whole tone periods: pass 160 + 128, stop
+       160 + 160 in each range.
+     - ``tools/measure.py`` refuses such a record
+       (``test_partial_tone_period_is_refused`` with 74 samples at fs/128);
+       each bench prints its sample count.
+   * - R5
+     - serious
+     - Rounding the exact capacitor ratios to whole units costs 3 dB of
+       attenuation at 2.2 fc and moves the gain at 0.25 fc by 0.47 dB.
+     - Unit counts from a search over each integrator's scale factor in
+       ``model/ladder_caps.py``, which writes the arrays of the netlist.
+     - ``caps`` bench with rows ``caps_cutoff``, ``caps_ripple`` and
+       ``caps_atten``; ``stop`` at every corner.
+   * - R6
+     - serious
+     - Longer records and ctrl as standard cells push the CI transients past
+       what two cores finish in two hours.
+     - 160 settling cycles, whole-period records, at most 200 time points a
+       clock cycle.
+     - Every transient bench prints its time points; ``.ci/run`` prints its
+       wall time.
+   * - R7
+     - minor
+     - With a feedback factor near 0.66, 2.5 MHz of GBW and Miller slew at
+       tail current over Cc, the half period of 781 ns is too short.
+     - GBW of 3 MHz into the worst in-filter load, slew 1.5 V/us.
+     - ``opamp`` prints GBW and slew in both ranges, ``loop_wide`` and
+       ``loop_narrow`` print the crossover (feedback factor times GBW) of
+       each op-amp in each phase. The first cut misses both targets (see
+       the README); the filter rows judge the effect on gain, THD and
+       attenuation.
+   * - R8
+     - minor
+     - A CMFB that shares 0.714 of its error per period needs 14 periods,
+       not 13, and C1 = 0.5 pF is not a whole number of units.
+     - C1 = C2 = 3 units and C3 = C4 = 1 unit, 0.75 a period.
+     - ``startup``, ``range_step``.
+   * - R9
+     - minor
+     - The capacitor total and the kT/C estimate were understated.
+     - 37 to 41 pF budgeted; the noise bench prints the kT/C and op-amp
+       parts apart.
+     - ``noise``.
+   * - R10
+     - minor
+     - The flow bench printed ``slack``, but the rows read
+       ``slack_slow_ns`` and ``slack_fast_ns``.
+     - The flow bench prints both names.
+     - ``signoff run`` finds every row's figure; ctrl is not built yet and
+       is on the pending list.
+   * - R11
+     - serious
+     - Nothing held the cutoff at fs/32. A search that rewards attenuation
+       at 2.2 fc can pick integrating capacitors 20 % too large, which moves
+       the -3 dB point to 0.83 fc while every row passes.
+     - The search keeps the -3 dB point of the drawn counts within 1 % of
+       fs/32 and the ripple at or below 0.6 dB.
+     - Rows ``caps_cutoff`` and ``caps_ripple``. ``model_wide`` and
+       ``model_narrow`` are to hold the drawn counts to the same limits; the
+       model is not built yet and is on the pending list.
+   * - R12
+     - serious
+     - The start-up figure counted cycles to a final value, so a filter
+       latched at a rail settled at once and passed.
+     - ``startup`` measures each op-amp's output common mode against vcmo,
+       which only the resistor divider sets, and the bias nodes against
+       their values at the end of the record.
+     - Rows ``startup`` and ``startup_final`` (at most 10 mV at the end of
+       the record).
+   * - R13
+     - serious
+     - ready asserted 64 clocks after reset while start-up may take 128, so a
+       receiver could use outputs that are still settling.
+     - ready asserts no earlier than 128 filter clocks after reset and 64
+       after a range change.
+     - ctrl is not built yet; the rule is in the README and the case is on
+       the pending list. The start-up bench is to release rst_n at the end
+       of the ramp and fail if ready comes before settling.
+   * - R14
+     - serious
+     - A range switch changes both RANGE and clk, in no stated order, and a
+       bench that keeps one clock misses the error that a user sees.
+     - RANGE rises before the clock speeds up, and the clock slows down
+       before RANGE falls.
+     - ``range_step`` applies all four steps and measures 64 cycles of the
+       clock in force after each.

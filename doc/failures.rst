@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each failure below was met while the first-cut circuits and benches were
+brought up. The figures come from ``signoff sim`` runs of the named bench at
+the typical corner unless another corner is named.
+
+Mirror mismatch from narrow fingers
+-----------------------------------
+
+The first op-amp bias copied currents between devices of unequal finger
+width (1 um against 6 um). Narrow-width effects made the copied currents
+differ from the drawn ratio. Every mirror and translinear loop now uses
+equal finger widths and sets its ratio by the number of fingers.
+
+Bias current sourced instead of sunk
+------------------------------------
+
+An early op-amp bench drove the ``ib`` pin in the wrong direction. The bias
+block sinks current from that pin through the op-amp's pfet diode, so the
+benches now take ``ib`` from the bias block itself or sink 1 uA from the pin.
+
+Common-mode loop measured at the wrong point
+--------------------------------------------
+
+The common-mode loop was first broken where the CMFB senses the outputs. In
+the hold phase the summing nodes follow the output common mode through the
+integrating capacitors, and the input pair turns that into a common-mode
+output change through the output resistance of its tail. That local loop
+has a gain near 150 and stayed closed, so the measured return ratio at 10 Hz
+was -76 although the whole loop is negative. Each op-amp's loop is now
+broken once at its outputs, with the CMFB sensing the far side, so that both
+paths are opened. The return ratio at 10 Hz is then positive in every phase
+(``loop_wide``, ``loop_narrow``).
+
+Loop bench DC path around the break
+-----------------------------------
+
+The bench-only DC path of each CMFB control node first took its level from
+the op-amp side of the probe. At 10 Hz the 1 Gohm path carried more signal
+than the sense capacitors, so the measured loop bypassed the break. The
+path now starts on the same side of the probe as the capacitors that it
+stands for.
+
+Noise bandwidth counted twice
+-----------------------------
+
+The noise estimate first put the closed-loop pole of each op-amp at
+(pi/2) beta GBW and then weighted the density with a one-pole response,
+which holds the pi/2 of the noise bandwidth again. The in-band output noise
+read 308 uVrms. With the pole at beta GBW it reads 237 uVrms (kT/C 91
+uVrms, op-amp 219 uVrms).
+
+Supply written as a node name
+-----------------------------
+
+The first op-amp block bench tied the CMFB phase inputs to ``{vdd}``, which
+ngspice takes as a new node rather than the supply. The CMFB control then
+floated and the outputs sat 280 mV below vcmo, which the operating-point
+check caught. The phase inputs now go to the ``vdd`` node.
+
+Operating point of the clocked inverter
+---------------------------------------
+
+The slew inverter in the op-amp bench first had no DC path at its CMFB
+control node. The operating point found the outputs high, so the 1 Gohm
+input paths left the input common mode at 0.95 V for milliseconds and the
+output step never reached 80 %. A 1 Gohm path from the output common mode,
+as in the open-loop instance, now sets the first operating point, and the
+clocked CMFB takes over from there.
+
+Output common mode under mismatch
+---------------------------------
+
+In the ten fixed-seed mismatch samples of ``loop_wide`` the frozen-phase
+operating point leaves some op-amp outputs 20 to 22 mV from vcmo, outside
+the 20 mV check of the loop decks, because the CMFB control must move by that
+much to absorb the current mismatch of the first-stage loads, floating
+sources and CMFB mirror. This is still open and is listed as pending; the
+fix is a larger CMFB transconductance against the load mismatch.
