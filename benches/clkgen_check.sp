@@ -58,17 +58,26 @@ cw_p2 p2 0 50f
 cw_p2d p2d 0 50f
 cw_p2db p2db 0 50f
 
-.option trtol=1
+* supply charge counter
+* the supply current is integrated on a capacitor so that it follows the simulator's own
+* integration rule, because integ over the saved samples read 60 % low at 160 khz
+fcount 0 qsupply vown 1
+ccount qsupply 0 1p
+.ic v(qsupply)=0
+
+* trtol is tightened because at the default the 1-2 ns phase edges come out up to twice too slow
+.option trtol=2
 
 .control
 set num_threads=1
 
-* four cycles at each clock; cycles 2 and 3 are measured
+* four cycles at each clock, the middle two measured
 foreach period 1.5625e-6 6.25e-6
   alterparam period = $period
   reset
-  save v(vdd) i(vown) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db)
-  let step = $period / 50
+  save v(vdd) v(qsupply) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db)
+* the edges set the step, so the quiet stretches can take a tenth of a period
+  let step = $period / 10
   let stop = 4 * $period
   tran $&step $&stop
   let narrow = $period gt 2e-6
@@ -81,15 +90,18 @@ foreach period 1.5625e-6 6.25e-6
   let finish = 3.5 * $period
 
 * average supply power from mid clock-high to mid clock-high, where nothing switches
-  let charge = -1
-  meas tran charge integ i(vown) from=$&start to=$&finish
-  if charge <= 0
+  let before = -1
+  meas tran before find v(qsupply) at=$&start
+  let after = -1
+  meas tran after find v(qsupply) at=$&finish
+  let charge = (after - before) * 1p
+  if before < 0 or charge <= 0
     echo "error: no supply charge measured"
     quit 1
   end
   let power = supply * charge / (finish - start)
 
-* crossings at half supply and 10-90 edges, two of each after the start
+* crossings at half supply and 10-90 % edges
   let gap = 1
   let delay = 1
   let slowest = 0
@@ -125,7 +137,7 @@ foreach period 1.5625e-6 6.25e-6
       end
     end
 
-* phase 1 to phase 2: last of group 1 off against first of group 2 on
+* last of phase 1 off to first of phase 2 on
     let off = p1_down
     if p1d_down > off
       let off = p1d_down
@@ -144,7 +156,7 @@ foreach period 1.5625e-6 6.25e-6
       let gap = on - off
     end
 
-* phase 2 to phase 1
+* last of phase 2 off to first of phase 1 on
     let off = p2_down
     if p2d_down > off
       let off = p2d_down

@@ -35,7 +35,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3)
+save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 tran 125n 2950u
 
 let cm1 = 0.5*(v(xdut.u1p) + v(xdut.u1n)) - v(xdut.vcmo)
@@ -44,12 +44,15 @@ let cm3 = 0.5*(v(outp) + v(outn)) - v(xdut.vcmo)
 let bias1 = v(xdut.ib1)
 let bias2 = v(xdut.ib2)
 let bias3 = v(xdut.ib3)
+let stack1 = v(xdut.xo1.vbp2)
+let stack2 = v(xdut.xo2.vbp2)
+let stack3 = v(xdut.xo3.vbp2)
 
 * bias references: narrow after 160 settling cycles, wide at the end of the
 * fast dwell; each sample is 10 ns before a rising clock edge
 let narrow_at = 1000e-6 - 10e-9
 let wide_at = 1750e-6 - 10e-9
-foreach node bias1 bias2 bias3
+foreach node bias1 bias2 bias3 stack1 stack2 stack3
   meas tran narrow_$node find $node at=$&narrow_at
   meas tran wide_$node find $node at=$&wide_at
 end
@@ -67,7 +70,7 @@ foreach step 0 1 2 3
     let error = 1000*abs(cm_value)
     echo "cm_error_mv = $&error"
   end
-  foreach node bias1 bias2 bias3
+  foreach node bias1 bias2 bias3 stack1 stack2 stack3
     meas tran bias_value find $node at=$&at
     if $step = 3
       let error = 1000*abs(bias_value - narrow_$node)

@@ -25,7 +25,7 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3)
+save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 set wr_singlescale
 set wr_vecnames
 foreach range 1 0
@@ -44,7 +44,7 @@ foreach range 1 0
   tran $&tstep $&stop_time
 
   * common mode of each op-amp against vcmo, which only the divider sets;
-  * bias nodes against their own last value
+  * bias inputs and class-ab stacks of the op-amps against their own last value
   let last = length(time) - 1
   let cm1 = 0.5*(v(xdut.u1p) + v(xdut.u1n)) - v(xdut.vcmo)
   let cm2 = 0.5*(v(xdut.u2p) + v(xdut.u2n)) - v(xdut.vcmo)
@@ -52,9 +52,12 @@ foreach range 1 0
   let bias1 = v(xdut.ib1) - v(xdut.ib1)[last]
   let bias2 = v(xdut.ib2) - v(xdut.ib2)[last]
   let bias3 = v(xdut.ib3) - v(xdut.ib3)[last]
+  let stack1 = v(xdut.xo1.vbp2) - v(xdut.xo1.vbp2)[last]
+  let stack2 = v(xdut.xo2.vbp2) - v(xdut.xo2.vbp2)[last]
+  let stack3 = v(xdut.xo3.vbp2) - v(xdut.xo3.vbp2)[last]
   let points = length(time)
   echo "time_points = $&points"
-  wrdata {$name}.txt cm1 cm2 cm3 bias1 bias2 bias3
+  wrdata {$name}.txt cm1 cm2 cm3 bias1 bias2 bias3 stack1 stack2 stack3
   destroy all
 end
 .endc
