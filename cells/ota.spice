@@ -39,9 +39,9 @@ xn6 outn ap vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd
 xp6 outn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ matched to xp5
 
 * miller compensation with nulling resistors
-xrza an zp vss sky130_fd_pr__res_high_po_0p35 l=10 $ about 13 kohm, twice 1/gm of the output pair, zero into the left half-plane
+xrza an zp vss sky130_fd_pr__res_high_po_0p35 l=25 $ about 26 kohm, above 1/gm of the output pair in either range, so the zero stays in the left half-plane
 xcca zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, sets 3 MHz with the input pair gm
-xrzb ap zn vss sky130_fd_pr__res_high_po_0p35 l=10
+xrzb ap zn vss sky130_fd_pr__res_high_po_0p35 l=25
 xccb zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cmfb: one inversion, control current added into both first-stage outputs

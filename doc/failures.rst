@@ -78,3 +78,15 @@ the 20 mV check of the loop decks, because the CMFB control must move by that
 much to absorb the current mismatch of the first-stage loads, floating
 sources and CMFB mirror. This is still open and is listed as pending; the
 fix is a larger CMFB transconductance against the load mismatch.
+
+Narrow-range phase margin at ss_cold
+------------------------------------
+
+With a nulling resistor of about 11 kohm, op-amp 3 in phase 2 had 53.1 deg
+of phase margin in the narrow range at ss_cold and -40 C (``loop_narrow``).
+In the narrow range the output pair runs at a quarter of its current, so its
+1/gm rose above the resistor and the Miller zero moved into the right
+half-plane. The resistor is now about 26 kohm, above 1/gm of the output pair
+in either range, and the same case reads 60.0 deg. The wide-range margins
+rose to between 77 and 105 deg at ss_cold and ff_hot, and the passband gain
+and THD of ``pass_wide`` at tt did not move.
