@@ -4,8 +4,8 @@
 
 * bias from the 1 uA (wide) or 0.25 uA (narrow) pin current
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.5 uA per square sets the pfet mirror density
-xpn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the load reference
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load reference, density of the loads
+xpn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 uA, four fingers so that its mismatch moves the load current little
+xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ load reference, density of the loads, four fingers as xpn
 
 * input pair and tail
 xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4 uA, vsd 0.4 V left at ss 1.62 V
@@ -13,8 +13,8 @@ xp1 an inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.
 xp2 ap inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xp1
 
 * first-stage loads, each sinks tail/2 + floating source + cmfb share
-xn3 an vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 3 uA, long for output resistance
-xn4 ap vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ matched to xn3
+xn3 an vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 3.5 uA, long for output resistance
+xn4 ap vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matched to xn3
 
 * class-AB bias stacks
 xpns vbn2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the nfet stack
@@ -45,12 +45,12 @@ xrzb ap zn vss sky130_fd_pr__res_high_po_0p35 l=25
 xccb zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cmfb: one inversion, control current added into both first-stage outputs
-xnc cmd ctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1 uA when ctrl equals vbcm
+xnc cmd ctrl vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 1 uA when ctrl equals vbcm, weak inversion for the most gm
 xpcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xpc1 an cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of xpcd into each side
-xpc2 ap cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc1 an cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ all of xnc into each side, so the control moves little to absorb load mismatch
+xpc2 ap cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xprep vbcm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica branch, 0.5 uA
-xncr vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ density of xnc
+xncr vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ density of xnc
 
 * dynamic cmfb: c3 and c4 take vcmo and vbcm on cks and join c1 and c2 on ckt
 xc1a ctrl senp sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -72,12 +72,27 @@ clocked CMFB takes over from there.
 Output common mode under mismatch
 ---------------------------------
 
-In the ten fixed-seed mismatch samples of ``loop_wide`` the frozen-phase
-operating point leaves some op-amp outputs 20 to 22 mV from vcmo, outside
-the 20 mV check of the loop decks, because the CMFB control must move by that
-much to absorb the current mismatch of the first-stage loads, floating
-sources and CMFB mirror. This is still open and is listed as pending; the
-fix is a larger CMFB transconductance against the load mismatch.
+In the ten fixed-seed mismatch samples of ``loop_wide`` at tt, the
+frozen-phase operating point first left outputs and summing nodes of every
+sample up to 25 mV from vcmo and vcmi, outside the 20 mV check of the loop
+decks. The CMFB control had to move that far to absorb the current mismatch
+of the first-stage loads, the floating sources and the CMFB mirror. Three
+changes were tried in turn, each run on the same ten samples:
+
+#. The CMFB mirror puts the whole CMFB nfet current into each side rather
+   than half, with the loads widened to match: 6 of 10 samples failed.
+#. The load reference (the pfet copy and the nfet diode that set the load
+   current) has four fingers at 2 uA instead of one at 0.5 uA, so that its
+   mismatch moves the load current less: 2 of 10 failed.
+#. The CMFB nfet and its replica run in weak inversion (W/L = 10 and 5 at 1
+   and 0.5 uA): 1 of 10 failed. In that sample the output common mode of
+   op-amp 1 is 14.9 mV low, half its differential offset adds 2.2 mV, and
+   4.4 pA leaking from the summing node through the 1 Gohm DC path adds 4.4
+   mV, so one
+   summing node reads 21.4 mV from vcmi.
+
+The row ``pm_mismatch`` therefore stays on the pending list with that
+figure.
 
 Narrow-range phase margin at ss_cold
 ------------------------------------
