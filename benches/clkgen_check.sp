@@ -65,8 +65,9 @@ fcount 0 qsupply vown 1
 ccount qsupply 0 1p
 .ic v(qsupply)=0
 
-* trtol is tightened because at the default the 1-2 ns phase edges come out up to twice too slow
-.option trtol=2
+* trtol is tightened because at the default the 1-2 ns phase edges come out up to twice too
+* slow, and above 1.5 the error jumps erratically between corners
+.option trtol=1.5
 
 .control
 set num_threads=1
@@ -76,10 +77,11 @@ foreach period 1.5625e-6 6.25e-6
   alterparam period = $period
   reset
   save v(vdd) v(qsupply) v(p1) v(p1d) v(p1db) v(p2) v(p2d) v(p2db)
-* the edges set the step, so the quiet stretches can take a tenth of a period
-  let step = $period / 10
+* the edges set the step, so the quiet stretches may take a quarter period
+  let step = $period / 50
   let stop = 4 * $period
-  tran $&step $&stop
+  let limit = $period / 4
+  tran $&step $&stop 0 $&limit
   let narrow = $period gt 2e-6
 
   let supply = v(vdd)[0]
@@ -121,7 +123,6 @@ foreach period 1.5625e-6 6.25e-6
         quit 1
       end
       let {$node}_up = up
-      echo "# $node $k up $&up down $&down rise $&rising fall $&falling"
       let {$node}_down = down
       if rising > slowest
         let slowest = rising
