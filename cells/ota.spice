@@ -45,12 +45,12 @@ xrzb ap zn vss sky130_fd_pr__res_high_po_0p35 l=25
 xccb zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cmfb: one inversion, control current added into both first-stage outputs
-xnc cmd ctrl vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 1 uA when ctrl equals vbcm, weak inversion for the most gm
-xpcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xpc1 an cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ all of xnc into each side, so the control moves little to absorb load mismatch
-xpc2 ap cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xnc cmd ctrl vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 1 uA when ctrl equals vbcm, long against the drain-voltage shift from its replica
+xpcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ long, so that the copies below carry its current at their higher drain voltage
+xpc1 an cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ all of xnc into each side, so the control moves little to absorb load mismatch
+xpc2 ap cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xprep vbcm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica branch, 0.5 uA
-xncr vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ density of xnc
+xncr vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ density of xnc
 
 * dynamic cmfb: c3 and c4 take vcmo and vbcm on cks and join c1 and c2 on ckt
 xc1a ctrl senp sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -88,11 +88,21 @@ changes were tried in turn, each run on the same ten samples:
    and 0.5 uA): 1 of 10 failed. In that sample the output common mode of
    op-amp 1 is 14.9 mV low, half its differential offset adds 2.2 mV, and
    4.4 pA leaking from the summing node through the 1 Gohm DC path adds 4.4
-   mV, so one
-   summing node reads 21.4 mV from vcmi.
+   mV, so one summing node read 21.4 mV from vcmi.
 
-The row ``pm_mismatch`` therefore stays on the pending list with that
-figure.
+These changes raised the systematic common-mode offset at ff_hot, which
+the whole CI run then showed: the outputs settled 10.7 mV (wide) and 14.5
+mV (narrow) from vcmo in ``startup`` and ``range_step``, against 8.6 mV
+before and above their 10 mV rows, and ``loop_narrow`` at 85 C failed its operating-point check. The
+cause is the drain-voltage dependence of the current at L = 2 um. The CMFB mirror copies and
+the CMFB nfet sit near 1.4 V of drain voltage while the diodes that set
+their currents sit near 0.6 V, so at ff_hot the mirror delivered 8 % more
+than the nfet drew and the control had to sit 10.8 mV below its replica
+level to pull the balance back. With L = 4 um for the CMFB mirror, the CMFB
+nfet and its replica, the clocked inverter of ``opamp`` at ff_hot and 85 C
+settles 4.9 mV (wide) and 7.0 mV (narrow) below vcmo instead of 10.3 and
+14.3 mV, ``startup`` at ff_hot ends 7.3 mV from vcmo, and all ten mismatch
+samples of ``loop_wide`` pass the operating-point check.
 
 Narrow-range phase margin at ss_cold
 ------------------------------------
@@ -105,3 +115,22 @@ half-plane. The resistor is now about 26 kohm, above 1/gm of the output pair
 in either range, and the same case reads 60.0 deg. The wide-range margins
 rose to between 77 and 105 deg at ss_cold and ff_hot, and the passband gain
 and THD of ``pass_wide`` at tt did not move.
+
+Clock fall time across the crossings
+------------------------------------
+
+The first clock drivers pulled down through bare nfets. Their fall time
+into the switch gates spread almost threefold between ss at 85 C and 1.62 V
+and ff at -40 C and 1.98 V, where it came out at 0.86 ns. Every pull-down of
+``clkgen`` now ends in a 4 to 5.5 kohm poly resistor, and the edges of
+``clkgen_check`` lie between 1.2 and 2.4 ns at the three corners and the
+crossings that were run.
+
+Clock edges read too slow
+-------------------------
+
+At the default transient tolerance the clock bench read 10 to 90 % edges up
+to twice as slow as a run with a 20 ps step. The bench sets ``trtol=1.5``,
+which brings the edges within 2.5 % of that run. At -40 C and 1.98 V it then
+takes 200 to 212 time points a cycle, above the 200 of the other benches, so
+those crossings are run by ``make crossings`` only and are not CI rows.

@@ -67,14 +67,13 @@ def ideal_caps(scale1=1.0, scale2=1.0, scale3=1.0):
     }
 
 
-def response(caps, f_over_fs):
-    """Transfer from vin to u1, u2 and u3 at each normalised frequency."""
+def ladder_matrix(caps, f_over_fs):
+    """Left side of the three integrator equations at each normalised frequency."""
     f = np.atleast_1d(np.asarray(f_over_fs, dtype=float))
     zinv = np.exp(-2j * np.pi * f)
     d = 1 - zinv
     c = {name: float(caps[name]) for name in NAMES}
-    shape = f.shape + (3, 3)
-    matrix = np.zeros(shape, dtype=complex)
+    matrix = np.zeros(f.shape + (3, 3), dtype=complex)
     matrix[..., 0, 0] = c["ci1"] * d + c["cd1"] * zinv
     matrix[..., 0, 1] = c["c21"] * zinv
     matrix[..., 0, 2] = -c["cc13"] * d
@@ -84,8 +83,14 @@ def response(caps, f_over_fs):
     matrix[..., 2, 0] = -c["cc31"] * d
     matrix[..., 2, 1] = -c["c23"] * zinv
     matrix[..., 2, 2] = c["ci3"] * d + c["cd3"] * zinv
-    rhs = np.zeros(f.shape + (3,), dtype=complex)
-    rhs[..., 0] = c["cin"]
+    return matrix
+
+
+def response(caps, f_over_fs):
+    """Transfer from vin to u1, u2 and u3 at each normalised frequency."""
+    matrix = ladder_matrix(caps, f_over_fs)
+    rhs = np.zeros(matrix.shape[:-1], dtype=complex)
+    rhs[..., 0] = float(caps["cin"])
     return np.linalg.solve(matrix, rhs[..., None])[..., 0]
 
 

@@ -147,20 +147,7 @@ def farads(counts):
 
 def transfer(caps, f):
     """G_k(f) from a charge injected at integrator k to u3, in V/C, shape (len(f), 3)."""
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    zinv = np.exp(-2j * np.pi * f / FS)
-    d = 1 - zinv
-    c = {name: float(caps[name]) for name in ladder_caps.NAMES}
-    matrix = np.zeros(f.shape + (3, 3), dtype=complex)
-    matrix[..., 0, 0] = c["ci1"] * d + c["cd1"] * zinv
-    matrix[..., 0, 1] = c["c21"] * zinv
-    matrix[..., 0, 2] = -c["cc13"] * d
-    matrix[..., 1, 0] = -c["c12"]
-    matrix[..., 1, 1] = c["ci2"] * d
-    matrix[..., 1, 2] = c["c32"]
-    matrix[..., 2, 0] = -c["cc31"] * d
-    matrix[..., 2, 1] = -c["c23"] * zinv
-    matrix[..., 2, 2] = c["ci3"] * d + c["cd3"] * zinv
+    matrix = ladder_caps.ladder_matrix(caps, np.asarray(f, dtype=float) / FS)
     # row 2 of the inverse is u3 for a unit charge in each equation
     return np.linalg.inv(matrix)[..., 2, :]
 
