@@ -2,7 +2,7 @@ CONFIG := signoff/ladder.toml
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: install test pytest caps sim crossings signoff clean
+.PHONY: install test pytest caps pending sim crossings signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -13,10 +13,14 @@ pytest:
 caps:
 	$(PYTHON) model/ladder_caps.py --check cells/ladder.spice
 
+pending:
+	@echo "open items, from signoff/pending:"
+	@cat signoff/pending
+
 signoff:
 	signoff run $(CONFIG)
 
-test: install pytest caps signoff
+test: install pytest caps pending signoff
 
 # the filter at one corner, its own table
 sim:

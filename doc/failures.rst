@@ -48,8 +48,8 @@ Noise bandwidth counted twice
 The noise estimate first put the closed-loop pole of each op-amp at
 (pi/2) beta GBW and then weighted the density with a one-pole response,
 which holds the pi/2 of the noise bandwidth again. The in-band output noise
-read 308 uVrms. With the pole at beta GBW it reads 237 uVrms (kT/C 91
-uVrms, op-amp 219 uVrms).
+read 308 uVrms. With the pole at beta GBW the same op-amp gave 237 uVrms
+(kT/C 91 uVrms, op-amp 219 uVrms).
 
 Supply written as a node name
 -----------------------------

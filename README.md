@@ -5,7 +5,7 @@ minnow-ladder is a fully differential third-order elliptic switched-capacitor
 low-pass filter for the baseband of a narrowband sub-GHz receiver. Its
 cutoff is fs/32, so the clock sets the band: 20 kHz with a 640 kHz clock
 (wide range) and 5 kHz with 160 kHz (narrow range). It is built from SKY130
-1.8 V devices and works from 1.62 to 1.98 V and from -40 to 85 C.
+1.8 V devices and is specified from 1.62 to 1.98 V and from -40 to 85 C.
 
 The ladder is a leapfrog of three bottom-plate integrators with
 cap_mim_m3_1 unit arrays and transmission-gate switches. Each op-amp is a
@@ -29,11 +29,52 @@ four.
 Results
 -------
 
-Every figure below is at the typical corner (tt, 1.8 V, 27 C) and comes
-from the schematic with junction areas and estimated wire loads. Figures
-marked as estimates are not simulations of the switched circuit.
+Every figure below is at the typical corner (tt, 1.8 V, 27 C unless a
+temperature is given) and comes from the schematic with junction areas and
+estimated wire loads. It was made by the `.ci/run` of commit 3ad6e42 on
+2026-12-23, which ended SIGNOFF OPEN. The noise figure is an estimate from
+.noise of one op-amp plus sampled kT/C, not a simulation of the switched
+circuit.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | Unit |
+|---|---|---|---|---|
+| gain_wide | pass_wide.gain_db | -1 to 1 | -0.22 | dB |
+| gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.23 | dB |
+| thd_wide | pass_wide.thd_db | at most -50 | -82.6 | dB |
+| function_typical | stop.atten_db, both ranges | at least 30 | 36.99 | dB |
+| pm_wide | loop_wide.pm_deg, worst op-amp and phase, -40 to 85 C | at least 55 | 79.5 | deg |
+| pm_narrow | loop_narrow.pm_deg, worst op-amp and phase, -40 to 85 C | at least 55 | 65.4 | deg |
+| cm_pm_wide | loop_wide.cm_pm_deg, worst, -40 to 85 C | at least 45 | 68.4 | deg |
+| cm_pm_narrow | loop_narrow.cm_pm_deg, worst, -40 to 85 C | at least 45 | 61.7 | deg |
+| dc_gain | opamp.dc_gain_db, worse range, -40 to 85 C | at least 60 | 62.8 | dB |
+| power_wide | pass_wide.power_uw | at most 180 | 119.6 | uW |
+| power_narrow | pass_narrow.power_uw | at most 50 | 38.6 | uW |
+| noise_wide | noise.out_uvrms (kT/C 91.3, op-amp 210.7), estimate | at most 250 | 229.6 | uVrms |
+| range_cm | range_step.cm_error_mv, worst step | at most 10 | 3.1 | mV |
+| range_bias | range_step.bias_error_mv, worst step | at most 10 | 0.002 | mV |
+| startup | startup.settle_cycles, worse range | at most 128 | 8 | cycles |
+| pm_mismatch | loop_wide.pm_deg, 10 samples | at least 55 | 70.5 | deg |
+| thd_mismatch | pass_wide.thd_db, 5 samples | at most -50 | -77.8 | dB |
+| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 119.6 (missed) | uW |
+
+The op-amp block bench (`opamp`, 27 C) gives these figures, which no
+specification row holds:
+
+| Figure | Wide | Narrow | Target |
+|---|---|---|---|
+| unity-gain frequency into 2 pF plus 5.6 pF | 2.47 MHz | 0.68 MHz | 3 and 0.75 MHz |
+| slew, 20 to 80 % of a 1 V differential step | 0.90 V/us | 0.26 V/us | 1.5 V/us wide |
+| quiescent current with the CMFB clocked | 20.7 uA | 6.0 uA | 16 and 4 uA |
+| quiescent output-stage current | 3.85 uA | 1.32 uA | |
+
+In the filter the op-amps cross over at 2.1 to 3.4 MHz (wide) and 0.55 to
+0.81 MHz (narrow) with their in-filter feedback factors (`loop_wide`,
+`loop_narrow`). Unity-gain frequency, slew and quiescent current still miss
+the architecture's targets; the filter rows above judge the effect.
+
+The capacitor counts give -0.21 dB at 0.25 fc, a -3 dB point at 1.008 fc,
+0.589 dB of ripple and 36.8 dB from 2.2 fc to fs/2 with ideal op-amps and
+switches (`caps`), from 96 units of 0.2 pF on each side.
 
 Blocks
 ------
@@ -89,5 +130,6 @@ SKY130 kit under `PDK_ROOT`, Python 3 and the packages of
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone.
 `make crossings` runs the block benches at the crossings of the supply and
-temperature ranges, outside CI. Rows not met yet are listed with their
-figures and reasons in `signoff/pending`, which `signoff run` prints.
+temperature ranges, outside CI. Rows not met yet and parts not built yet are
+listed with their figures and reasons in `signoff/pending`, which `make test`
+prints before the sign-off run.
