@@ -13,9 +13,8 @@ one clock period n reads
     CI3 (u3[n] - u3[n-1]) = C23 u2[n-1] - Cd3 u3[n-1] + Cc31 (u1[n] - u1[n-1])
 
 with every capacitor a whole number of units.  The counts are found by a
-search over each integrator's impedance scale.  Run without arguments to
-print the ideal and the drawn responses; --write rewrites the generated
-part of cells/ladder.spice.
+search over each integrator's impedance scale, held to the -3 dB point at
+fs/32 and the ripple as well as the stopband.
 """
 
 import argparse

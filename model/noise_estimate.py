@@ -33,11 +33,6 @@ comes in directly and the white part is spread over the band, and the
 result is weighted by |Csum G_k(f)|^2 over 1 Hz to fc.  Noise of the op-amp
 output sampled during its hold phase, the switch resistance and the bias
 block are left out.
-
-The script runs from the project root under signoff, which sets
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP.  Any missing
-or unreadable simulation result ends it with a non-zero exit before a
-figure is printed.
 """
 
 import math
