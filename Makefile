@@ -20,7 +20,7 @@ pending:
 signoff:
 	signoff run $(CONFIG)
 
-test: install pytest caps pending signoff
+test: install pytest pending signoff
 
 # the filter at one corner, its own table
 sim:

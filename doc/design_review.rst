@@ -48,7 +48,8 @@ names the bench, row or test that covers the case.
        n-well on its source, fed by a plain nfet_01v8_lvt sink.
      - Rows ``opamp_sink`` (sink drain-source voltage of at least 200 mV) and
        ``opamp_output_current`` (half to twice the typical output-stage
-       current) at every corner; ``make crossings`` at ss, 1.62 V, 85 C.
+       current) at every corner; ``make crossings`` at ss, 1.62 V, 85 C, not
+       run yet.
    * - R4
      - serious
      - Records that hold no whole number of tone periods give gain errors

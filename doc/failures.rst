@@ -2,8 +2,11 @@ Design failures
 ===============
 
 Each failure below was met while the first-cut circuits and benches were
-brought up. The figures come from ``signoff sim`` runs of the named bench at
-the typical corner unless another corner is named.
+brought up. Every figure is from the schematic, with junction areas and
+estimated wire loads, and comes from a ``signoff sim`` run of the named bench
+on 2026-12-23, at the typical corner unless another corner is named. The
+ff_hot offsets in the mismatch section come from the ``.ci/run`` of commit
+d2c8f9d.
 
 Mirror mismatch from narrow fingers
 -----------------------------------
@@ -122,15 +125,27 @@ Clock fall time across the crossings
 The first clock drivers pulled down through bare nfets. Their fall time
 into the switch gates spread almost threefold between ss at 85 C and 1.62 V
 and ff at -40 C and 1.98 V, where it came out at 0.86 ns. Every pull-down of
-``clkgen`` now ends in a 4 to 5.5 kohm poly resistor, and the edges of
-``clkgen_check`` lie between 1.2 and 2.4 ns at the three corners and the
-crossings that were run.
+``clkgen`` now ends in a 4 to 5.5 kohm poly resistor. With the loads of the
+next section, the edges of ``clkgen_check`` lie between 0.8 and 1.9 ns at the
+three corners.
+
+Clock bench loaded three times too heavily
+------------------------------------------
+
+The first clock bench loaded each phase with 40 switch gates. The ladder
+has 14 switched branches, so each top-plate phase drives 14 nfet gates and
+each delayed phase and its complement 14 transmission gates, besides the 12
+nfet and 6 pfet CMFB switches. The heavier load made the bench's edges
+slower and its power higher than in the filter. The bench now carries the
+ladder's own gate counts, and reads 1.28 ns for the slowest edge and 1.51 uW
+at tt, against 1.66 ns and 1.91 uW before.
 
 Clock edges read too slow
 -------------------------
 
 At the default transient tolerance the clock bench read 10 to 90 % edges up
 to twice as slow as a run with a 20 ps step. The bench sets ``trtol=1.5``,
-which brings the edges within 2.5 % of that run. At -40 C and 1.98 V it then
-takes 200 to 212 time points a cycle, above the 200 of the other benches, so
-those crossings are run by ``make crossings`` only and are not CI rows.
+which brings the edges within 2.5 % of that run. With the first loads it
+took 200 to 212 time points a cycle at -40 C and 1.98 V, above the 200 of
+the other benches. Those crossings are not CI corners and have not been run
+with the present loads.

@@ -57,8 +57,8 @@ circuit.
 | thd_mismatch | pass_wide.thd_db, 5 samples | at most -50 | -77.8 | dB |
 | power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 119.6 (missed) | uW |
 
-The op-amp block bench (`opamp`, 27 C) gives these figures, which no
-specification row holds:
+In the same run the op-amp block bench (`opamp`, schematic, tt, 27 C) gives
+these figures, which no specification row holds:
 
 | Figure | Wide | Narrow | Target |
 |---|---|---|---|
@@ -67,14 +67,15 @@ specification row holds:
 | quiescent current with the CMFB clocked | 20.7 uA | 6.0 uA | 16 and 4 uA |
 | quiescent output-stage current | 3.85 uA | 1.32 uA | |
 
-In the filter the op-amps cross over at 2.1 to 3.4 MHz (wide) and 0.55 to
-0.81 MHz (narrow) with their in-filter feedback factors (`loop_wide`,
+In the same run, in the filter, the op-amps cross over at 2.1 to 3.4 MHz
+(wide) and 0.55 to 0.81 MHz (narrow) with their in-filter feedback factors (`loop_wide`,
 `loop_narrow`). Unity-gain frequency, slew and quiescent current still miss
 the architecture's targets; the filter rows above judge the effect.
 
-The capacitor counts give -0.21 dB at 0.25 fc, a -3 dB point at 1.008 fc,
-0.589 dB of ripple and 36.8 dB from 2.2 fc to fs/2 with ideal op-amps and
-switches (`caps`), from 96 units of 0.2 pF on each side.
+The drawn capacitor counts give -0.21 dB at 0.25 fc, a -3 dB point at 1.008
+fc, 0.589 dB of ripple and 36.8 dB from 2.2 fc to fs/2 in the ideal
+sampled-data equations, with ideal op-amps and switches (`caps` bench of the
+same run), from 96 units of 0.2 pF on each side.
 
 Blocks
 ------
@@ -126,7 +127,7 @@ SKY130 kit under `PDK_ROOT`, Python 3 and the packages of
 | Command | Does |
 |---|---|
 | `make sim` | runs the filter benches (pass_wide, pass_narrow, stop) at typical and prints their table |
-| `make test` | installs the Python packages, runs pytest and the capacitor check, then `signoff run signoff/ladder.toml` |
+| `make test` | installs the Python packages, runs pytest, prints the pending list, then runs `signoff run signoff/ladder.toml` |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone.
 `make crossings` runs the block benches at the crossings of the supply and
