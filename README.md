@@ -31,7 +31,7 @@ Results
 
 Every figure below is at the typical corner (tt, 1.8 V, 27 C unless a
 temperature is given) and comes from the schematic with junction areas and
-estimated wire loads. It was made by the `.ci/run` of commit 3ad6e42 on
+estimated wire loads. It was made by the `.ci/run` of commit cd3525a on
 2026-12-23, which ended SIGNOFF OPEN. The noise figure is an estimate from
 .noise of one op-amp plus sampled kT/C, not a simulation of the switched
 circuit.
