@@ -5,16 +5,27 @@
 * bias from the 1 uA (wide) or 0.25 uA (narrow) pin current
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.5 uA per square sets the pfet mirror density
 xpn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 uA, four fingers so that its mismatch moves the load current little
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ load reference, density of the loads, four fingers as xpn
+xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ load reference, density of the loads, four fingers as xpn
 
 * input pair and tail
-xpt tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4 uA, vsd 0.4 V left at ss 1.62 V
-xp1 an inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion for gm, area for flicker and offset
-xp2 ap inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xp1
+xpta tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 uA, half of the tail on each side of the pair, vsd 0.4 V left at ss 1.62 V
+xptb tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matched to xpta
+xp1 an inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ weak inversion for gm, l=2 for output resistance at ff_hot, 5 um fingers in two common-centroid rows
+xp2 ap inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ matched to xp1
+
+* pair dummies, one at each end of both rows
+xdp1 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp2 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp3 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdp4 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * first-stage loads, each sinks tail/2 + floating source + cmfb share
-xn3 an vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 3.5 uA, long for output resistance
-xn4 ap vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matched to xn3
+xn3 an vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4 uA, l=8 keeps the loads' noise current below the pair's, even fingers to interleave with xnd
+xn4 ap vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ matched to xn3
+xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load-row dummies, one at each end of both rows
+xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-AB bias stacks
 xpns vbn2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the nfet stack
@@ -25,12 +36,12 @@ xps2 vbp2 vbp2 pmid pmid sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8
 xnps vbp2 nmid vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plain sink keeps 0.2 V at ss 1.62 V
 
 * floating class-AB current sources, one per side
-xpfa bn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the floating pair
-xfna bn vbn2 an vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA, one finger at the density of xns2
-xfpa an vbp2 bn bn sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.25 uA at the density of xps2, own well on bn
-xpfb bp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xpfa
-xfnb bp vbn2 ap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xfna
-xfpb ap vbp2 bp bp sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xfpa
+xpfa bn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1 uA into the floating pair, which keeps the pole at bn above the narrow-range crossover
+xfna bn vbn2 an vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.5 uA at the density of xns2
+xfpa an vbp2 bn bn sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.5 uA at the density of xps2, own well on bn
+xpfb bp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xpfa
+xfnb bp vbn2 ap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xfna
+xfpb ap vbp2 bp bp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xfpa
 
 * push-pull outputs, 2.5 uA quiescent
 xn5 outp an vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5 times xns1
@@ -39,9 +50,9 @@ xn6 outn ap vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd
 xp6 outn bp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ matched to xp5
 
 * miller compensation with nulling resistors
-xrza an zp vss sky130_fd_pr__res_high_po_0p35 l=25 $ about 26 kohm, above 1/gm of the output pair in either range, so the zero stays in the left half-plane
+xrza an zp vss sky130_fd_pr__res_high_po_0p35 l=35 $ about 36 kohm, above 1/gm of the output pair in the narrow range, so the zero lends phase at crossover; more raises the noise bandwidth
 xcca zp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, sets 3 MHz with the input pair gm
-xrzb ap zn vss sky130_fd_pr__res_high_po_0p35 l=25
+xrzb ap zn vss sky130_fd_pr__res_high_po_0p35 l=35
 xccb zn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cmfb: one inversion, control current added into both first-stage outputs
@@ -49,6 +60,8 @@ xnc cmd ctrl vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=1.74 as=2.32 pd=13
 xpcd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ long, so that the copies below carry its current at their higher drain voltage
 xpc1 an cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ all of xnc into each side, so the control moves little to absorb load mismatch
 xpc2 ap cmd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xdc1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror-row dummies, one at each end
+xdc2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprep vbcm ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica branch, 0.5 uA
 xncr vbcm vbcm vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ density of xnc
 
