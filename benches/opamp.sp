@@ -41,6 +41,13 @@ bmn mn 0 v = v(on) - v(vcmo) + v(xa.vbcm)
 rmp mp xa.ctrl 1g
 rmn mn xa.ctrl 1g
 
+* output-stage current from a bench copy of the output nfet, its gate and
+* drain held at the levels of xa's through b sources, which load nothing
+bcg copygate 0 v = v(xa.an)
+bcd copysupply 0 v = v(op)
+vcopy copysupply copydrain 0
+xcopy copydrain copygate 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+
 * worst in-filter load: output pin and the integrating capacitor of op-amp 1
 clap op 0 2p
 clan on 0 2p
@@ -98,7 +105,7 @@ foreach range 1 0
 
   * class-ab bias: sink headroom and output-stage quiescent current
   let sink_mv = 1000*v(xa.vbp2)
-  let out_iq = 1e6*@m.xa.xn5.msky130_fd_pr__nfet_01v8_lvt[id]
+  let out_iq = 1e6*i(vcopy)
   echo "sink_vds_{$name}_mv = $&sink_mv"
   echo "out_iq_{$name}_ua = $&out_iq"
   destroy all

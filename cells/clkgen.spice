@@ -19,8 +19,10 @@ cw_idle2 idle2 vss 5f
 * top-plate phase
 * the pull-downs end in poly resistors because a bare nfet fall varies almost threefold from ss
 * at 85 C and 1.62 V to ff at -40 C and 1.98 V
+* the pull-downs are l=0.18, widened to keep their drive, because the l=0.15 nfet needs twice the
+* newton iterations at ff and -40 C and pushed the clock bench past 200 time points a cycle
 xstart run other pb vdd vss clkgen_nand
-xpn pfall pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, so that xrpn sets the fall
+xpn pfall pb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ strong, so that xrpn sets the fall
 xrpn p pfall vss sky130_fd_pr__res_high_po_0p35 l=4.5 $ 4.5 kohm, 1.3 to 2.0 ns fall into 0.13 pF
 xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1.2 ns rise at ff_hot, 2.3 ns at ss_cold
 
@@ -32,11 +34,11 @@ xclate late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, small so that chargi
 xlateset late pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fills xclate in well under 1 ns
 xsense late lateb vdd vss clkgen_sense
 xhold pb lateb held vdd vss clkgen_nand
-xdbn pdbfall held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong, so that xrpdbn sets the fall
+xdbn pdbfall held vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong, so that xrpdbn sets the fall
 xrpdbn pdb pdbfall vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4 kohm, 1.3 to 1.9 ns fall into 0.35 pF
 xdbp pdb held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 ns rise at ff_hot, 2.1 ns at ss_cold
 xmid held heldb vdd vss clkgen_inv
-xdn pdfall heldb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xpn
+xdn pdfall heldb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as xpn
 xrpdn pd pdfall vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ 5.5 kohm, 1.3 to 2.0 ns fall into 0.15 pF
 xdp pd heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ 1.2 ns rise at ff_hot, 2.4 ns at ss_cold
 

@@ -119,6 +119,39 @@ in either range, and the same case reads 60.0 deg. The wide-range margins
 rose to between 77 and 105 deg at ss_cold and ff_hot, and the passband gain
 and THD of ``pass_wide`` at tt did not move.
 
+Narrow-range margin before drawing
+----------------------------------
+
+With the 26 kohm nulling resistor, op-amp 3 in phase 2 had 60.0 deg of
+phase margin in the narrow range at ss_cold and -40 C (``loop_narrow``),
+and 55.8 deg with 50 fF more on ``an``, ``ap``, ``bn`` and ``bp``, 30 fF on
+``zp`` and ``zn`` and 60 fF on each output, which extraction can add. The
+cause is the pole at the output pfet gates. Each gate is driven through its
+floating source, whose impedance at a quarter of the wide-range current is
+high, and it sees the 50 um output pfet. Three changes were run in turn:
+
+#. A 46 kohm nulling resistor alone gave 68.5 deg, and 63.4 deg with the
+   added wiring, but it raised the open-loop unity-gain frequency that the
+   noise estimate integrates from 5 to 7.7 MHz. The noise estimate rose from
+   229.6 to 261 uVrms at tt, above its 250 uVrms row.
+#. Each floating source carries 1 uA instead of 0.5 uA, at the same device
+   densities, so the output-stage current is unchanged and the gate
+   impedance halves. Because the loads must then sink 4 uA, they became 8
+   fingers each (an even count, so that they interleave with their
+   reference). With the 26 kohm resistor the margin was 62.0 deg, and the
+   DC gain in the narrow range at ff_hot and 85 C fell to 59.98 dB, below
+   its 60 dB row.
+#. The loads at L = 8 um instead of 4 um keep their noise current below
+   the input pair's, the input pair at L = 2 um instead of 1 um raises the
+   first-stage output resistance, and the nulling resistor is 36 kohm. The
+   same case reads 66.2 deg (63.0 deg with the added wiring), the DC gain is
+   at least 65.7 dB, and the noise estimate is 230.7 uVrms at tt.
+
+The figures are from the schematic, in ``signoff sim`` runs of
+``loop_narrow``, ``opamp`` and ``noise`` on 2026-12-23. The wide-range power
+at tt rose from 119.6 to 125.3 uW and the narrow-range power from 38.6 to
+40.1 uW (``pass_wide``, ``pass_narrow``).
+
 Clock fall time across the crossings
 ------------------------------------
 
@@ -147,5 +180,19 @@ At the default transient tolerance the clock bench read 10 to 90 % edges up
 to twice as slow as a run with a 20 ps step. The bench sets ``trtol=1.5``,
 which brings the edges within 2.5 % of that run. With the first loads it
 took 200 to 212 time points a cycle at -40 C and 1.98 V, above the 200 of
-the other benches. Those crossings are not CI corners and have not been run
-with the present loads.
+the other benches. With the present loads that crossing is the subject of
+the next section.
+
+Clock pull-down length
+----------------------
+
+With the pull-down nfets of each phase at l = 0.15 um, ``clkgen_check`` took
+225.25 time points a cycle at ff, 1.98 V and -40 C, above the 200 of
+``points_clock``, and ``pass_wide`` took 188.4. At ff and -40 C the
+l = 0.15 um nfet_01v8 needs about twice the Newton iterations that it needs
+at 27 C, and l = 0.18 um does not. The pull-downs are now l = 0.18 um with
+widths of 1.2 and 2.4 um, which keeps their drive. The same crossing then
+gives 199.5 and 120.1 points a cycle, and every row of ``clkgen_check`` is
+met there and at tt, ss_cold and ff_hot (``make crossings`` and
+``signoff sim``, 2026-12-23). The case is kept as the row
+``points_clock_cold``.

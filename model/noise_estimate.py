@@ -17,7 +17,7 @@ charge samples are white, spread over 0 to fs/2, so one capacitor gives
 
 at the output.  Both halves have their own capacitors, and both count.
 
-Op-amp.  One ota is biased in a testbench of its own (1 uA into ib, the
+Op-amp.  One ota, read from its schematic, is biased in a testbench of its own (1 uA drawn from ib, the
 inputs held at vcmi by a level-shifted 1 Gohm feedback, the cmfb frozen
 with a slow DC path through a B source, 2 pF loads), and
 ngspice gives its input-referred differential noise density S(f) from
@@ -35,6 +35,7 @@ output sampled during its hold phase, the switch resistance and the bias
 block are left out.
 """
 
+import argparse
 import math
 import os
 import pathlib
@@ -54,6 +55,9 @@ FC = FS * ladder_caps.FC_OVER_FS
 UNIT_F = ladder_caps.UNIT_PF * 1e-12
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LADDER = "cells/ladder.spice"
+# the figure is a schematic estimate, so the op-amp comes from its schematic even
+# where the run simulates the extracted layout through $SIGNOFF_NETLIST
+OPAMP = "cells/ota.spice"
 
 INTEGRATING = {1: "ci1", 2: "ci2", 3: "ci3"}
 SUMMING = {1: ("cin", "cd1", "c21", "cc13"), 2: ("c12", "c32"), 3: ("c23", "cd3", "cc31")}
@@ -293,7 +297,7 @@ def environment(name):
 
 def estimate():
     header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).resolve()
+    netlist = ROOT / OPAMP
     folder = pathlib.Path(environment("SIGNOFF_DIR")).resolve()
     try:
         celsius = float(environment("SIGNOFF_TEMP"))
@@ -326,6 +330,7 @@ def estimate():
         "folded into 0..fs/2 and taken as a charge Csum v, so the in-band flicker counts directly, "
         f"band from {frequency[0]:g} Hz",
         "# estimate: hold-phase op-amp output noise, switch resistance and bias noise are not included",
+        f"# netlist: op-amp from its schematic {OPAMP}, not from the extracted layout",
     ]
     for k in (1, 2, 3):
         names = [name for name in ladder_caps.SWITCHED if INTEGRATOR_OF[name] == k]
@@ -337,16 +342,23 @@ def estimate():
             f"({math.sqrt(part['white']) * 1e6:.1f} white-spread), beta {part['beta']:.3f}, "
             f"pole {part['pole'] / 1e6:.3f} MHz, sampled {math.sqrt(part['variance']) * 1e6:.1f} uVrms")
     lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
-    return lines
+    return lines, figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="in-band output noise estimate of the ladder")
+    parser.add_argument("--limit", type=float, metavar="UVRMS",
+                        help="exit non-zero when out_uvrms lies above this")
+    options = parser.parse_args(argv)
     try:
-        lines = estimate()
+        lines, figures = estimate()
     except EstimateError as error:
         print(f"noise_estimate: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    if options.limit is not None and not figures["out_uvrms"] <= options.limit:
+        print(f"noise_estimate: out_uvrms {figures['out_uvrms']:.4g} is above {options.limit:g}", file=sys.stderr)
+        return 3
     return 0
 
 

@@ -120,7 +120,7 @@ with open("noise.txt", "w") as out:
 '''
 
 
-def run_script(tmp_path, mode):
+def run_script(tmp_path, mode, *options):
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir(exist_ok=True)
     fake = bin_folder / "ngspice"
@@ -133,7 +133,7 @@ def run_script(tmp_path, mode):
                SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(ROOT / "cells" / "ota.spice"),
                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.8",
                OPENBLAS_NUM_THREADS="1")
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, str(SCRIPT), *options], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
 
@@ -145,6 +145,7 @@ def test_script_prints_three_figures_and_says_it_estimates(tmp_path):
     assert set(values) == {"ktc_uvrms", "opamp_uvrms", "out_uvrms"}
     assert math.hypot(values["ktc_uvrms"], values["opamp_uvrms"]) == pytest.approx(values["out_uvrms"], rel=1e-3)
     assert re.search(r"^# estimate:", done.stdout, re.MULTILINE)
+    assert re.search(r"^# netlist: op-amp from its schematic cells/ota.spice", done.stdout, re.MULTILINE)
 
 
 @pytest.mark.parametrize("mode", ["error", "error_text", "empty", "no_noise", "garbled", "nan", "short", "op_off"])
@@ -153,3 +154,14 @@ def test_script_fails_on_missing_or_garbled_results(tmp_path, mode):
     assert done.returncode != 0
     assert not FIGURE.search(done.stdout)
     assert "noise_estimate:" in done.stderr
+
+
+def test_limit_fails_only_above_the_figure(tmp_path):
+    done = run_script(tmp_path, "good")
+    total = float(re.search(r"^out_uvrms = (\S+)$", done.stdout, re.MULTILINE).group(1))
+    above = run_script(tmp_path, "good", "--limit", f"{1.01 * total:g}")
+    assert above.returncode == 0, above.stderr
+    below = run_script(tmp_path, "good", "--limit", f"{0.99 * total:g}")
+    assert below.returncode != 0
+    assert "is above" in below.stderr
+
