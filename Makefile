@@ -1,8 +1,11 @@
 CONFIG := signoff/ladder.toml
+CONFIGS := signoff/ladder.toml signoff/ota.toml
 PYTHON ?= python3
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LVS := $(PDK_ROOT)/sky130A/libs.tech/klayout/lvs/run_lvs.py
 
-.PHONY: install test pytest caps pending noise sim crossings signoff clean
+.PHONY: install test pytest caps pending layout layout-png klayout-lvs noise sim crossings signoff clean
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,10 +20,30 @@ pending:
 	@echo "open items, from signoff/pending:"
 	@cat signoff/pending
 
-signoff:
-	signoff run $(CONFIG)
+# the drawn op-amp, build/layout/ota.gds; the script deletes the old one first
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
+	test -s build/layout/ota.gds
 
-test: install pytest pending signoff
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png
+
+# run_lvs.py looks for its deck under PDK_ROOT/PDK, where this kit has none, and
+# finds it beside itself once PDK_ROOT is unset; it reads the schematic relative
+# to the layout, hence the absolute paths. It raises on any mismatch.
+klayout-lvs: layout
+	mkdir -p build/klayout_lvs
+	awk -f tools/kit_lvs_netlist.awk cells/ota.spice > build/klayout_lvs/ota.cdl
+	env -u PDK_ROOT $(PYTHON_EXE) $(KLAYOUT_LVS) --design=$(CURDIR)/build/layout/ota.gds \
+	  --net=$(CURDIR)/build/klayout_lvs/ota.cdl --report=$(CURDIR)/build/klayout_lvs/ota \
+	  --output_netlist=$(CURDIR)/build/klayout_lvs/ota.cir --run_mode=deep --thr=1 \
+	  --lvs_sub=vss --set_schematic_simplify
+
+# every configuration runs whole, even after one fails
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: install pytest pending layout klayout-lvs noise signoff
 
 # the noise row's stand-in: signoff takes no figure from a command that leaves
 # $SIGNOFF_NETLIST unread, and this estimate reads the op-amp schematic

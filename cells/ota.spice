@@ -89,29 +89,4 @@ xt4an c4a ckt senn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.
 xt4ap c4a cktb senn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt4bn c4b ckt ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-cw_ib ib vss 5f
-cw_vbn vbn vss 10f
-cw_tail tail vss 5f
-cw_an an vss 5f
-cw_ap ap vss 5f
-cw_bn bn vss 5f
-cw_bp bp vss 5f
-cw_vbn2 vbn2 vss 5f
-cw_nmid nmid vss 5f
-cw_pmid pmid vss 2f
-cw_vbp2 vbp2 vss 5f
-cw_zp zp vss 2f
-cw_zn zn vss 2f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_cmd cmd vss 5f
-cw_ctrl ctrl vss 5f
-cw_vbcm vbcm vss 5f
-cw_senp senp vss 5f
-cw_senn senn vss 5f
-cw_c3a c3a vss 2f
-cw_c3b c3b vss 2f
-cw_c4a c4a vss 2f
-cw_c4b c4b vss 2f
 .ends

@@ -446,3 +446,10 @@ differential output at 0.25 fc.
 
 The stretch row on wide-range power gates nothing and is missed at four of
 the five crossings.
+
+After the op-amp was drawn, ``loop_narrow`` at ss_rc_low was run once more on
+the extracted op-amp (``signoff sim benches/crossings.toml loop_narrow
+--corner ss_rc_low --samples 0``, 2026-12-23). Its least phase margin was
+58.2 deg at -40 C against 58.3 deg on the schematic, and its least
+common-mode margin 55.8 deg.
+

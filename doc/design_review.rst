@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and again later by reading the plan against the
-specification. Each fault below was shown by a failing case, and the plan was
+specification. The drawn op-amp, the model and the control logic were
+reviewed the same way before they were built (R15 to R23). Each fault below was shown by a failing case, and the plan was
 fixed before the circuits were drawn. No limit was eased. The last column
 names the bench, row or test that covers the case.
 
@@ -26,9 +27,9 @@ names the bench, row or test that covers the case.
        branch sets the level that C3 and C4 sample.
      - ``loop_wide`` and ``loop_narrow`` fail unless the common-mode return
        ratio at 10 Hz is positive (negative feedback), with the loop broken
-       at each op-amp output; ``startup`` at every corner. The op-amp
-       transient started with its outputs near either rail is not built yet
-       and is on the pending list.
+       at each op-amp output; ``startup`` at every corner; rows
+       ``ota_rail_start`` and ``ota_rail_start_final``, one op-amp started
+       with its outputs at 0.3 V and at vdd - 0.3 V in both ranges.
    * - R2
      - serious
      - With the switches frozen, summing nodes and CMFB control nodes see
@@ -140,3 +141,86 @@ names the bench, row or test that covers the case.
        before RANGE falls.
      - ``range_step`` applies all four steps and measures 64 cycles of the
        clock in force after each.
+   * - R15
+     - serious
+     - Once the op-amp is drawn, every op-amp row simulates its extracted
+       netlist, so a circuit fault patched into its schematic alone moves no
+       figure. A unit-count slip moves model and transistors alike, so the
+       agreement row cannot catch it.
+     - Circuit faults go into blocks that stay schematic, or into both the
+       op-amp schematic and its layout script. The model fault is aimed at
+       ``model_wide`` or ``model_narrow``.
+     - ``fault_circuit`` (bias output 3 without its cascode, caught by
+       ``bias_pin``). The model fault waits for the model and is on the
+       pending list.
+   * - R16
+     - serious
+     - An input pair drawn in the vdd n-well mismatches its schematic,
+       whose bulk is ``tail``, and moving the bulk to vdd adds body effect
+       where the tail keeps about 0.4 V at ss_cold.
+     - The pair and its dummies sit in their own n-well tied to ``tail``,
+       with the tail halves in the vdd well on either side.
+     - ``lvs`` of ``signoff/ota.toml``; ``opamp_sink`` and ``loop_narrow``
+       at ss_cold on the extracted op-amp.
+   * - R17
+     - serious
+     - The extracted netlist renumbers devices and splits fingers, so the
+       device probe of ``opamp`` and the inner nets that benches read by
+       name are lost.
+     - Benches reach the op-amp through net names only. ``opamp`` reads the
+       output-stage current from a bench copy of the output nfet, and every
+       inner net that a bench reads is labelled in the layout's top cell.
+     - ``opamp``, ``loop_wide``, ``loop_narrow``, ``startup``,
+       ``range_step`` and ``ota_rail_start`` run on the extracted op-amp at
+       every corner.
+   * - R18
+     - serious
+     - Dummy fingers that share a diffusion with a signal finger are not
+       shorted, so LVS keeps them and fails, and the kit's KLayout deck
+       keeps even shorted dummies.
+     - Each dummy has gate, drain and source on one net, each row ends on
+       that net's diffusion, and the schematic carries the dummies as the
+       same shorted devices.
+     - ``lvs`` of ``signoff/ota.toml``; ``make klayout-lvs`` in CI.
+   * - R19
+     - serious
+     - The extracted op-amp lists every finger, which lengthens every
+       whole-filter run, and the budget of 105 core-minutes no longer
+       holds.
+     - Budget restated from measured runs, finger counts at what matching
+       needs.
+     - ``.ci/run`` prints its wall time; every transient bench prints its
+       time points a cycle against the 200-point rows.
+   * - R20
+     - minor
+     - ``ib`` is the pin of a pfet diode to vdd, so a bench that puts
+       current into it biases nothing.
+     - ``ota_open`` draws 1 uA and 0.25 uA out of ``ib``.
+     - ``ota_open`` checks its operating point as ``opamp`` does.
+   * - R21
+     - minor
+     - With the op-amp drawn, the noise command would read the extracted
+       op-amp, while the specification names the figure a schematic
+       estimate.
+     - The noise command reads the op-amp schematic and prints which
+       netlist it read. Signoff takes no figure from a command that leaves
+       its netlist unread, so the rows stand on the pending list with a
+       tool reason.
+     - ``make noise`` in CI fails above 250 uVrms at tt.
+   * - R22
+     - minor
+     - A synchroniser that resets to narrow with a wide request present
+       changes range two clocks after reset, and a counter that reloads 64
+       on every change raises ``ready`` at 66 clocks.
+     - A change during the start-up count leaves the larger of the
+       remaining count and 64.
+     - ``ctrl_bench``; ctrl is not built yet and is on the pending list.
+   * - R23
+     - serious
+     - The narrow-range phase margin was 60.0 deg at ss_cold and -40 C on
+       the schematic, and 55.8 deg with the wiring that extraction can add
+       at the op-amp's inner nodes and outputs.
+     - Floating sources at 1 uA, which halves the impedance at the output
+       pfet gates, and a 36 kohm nulling resistor (see the design failures).
+       Each floating source is placed beside its output pfet.
+     - ``loop_narrow`` at ss_cold on the extracted op-amp.
