@@ -215,6 +215,16 @@ proc dummy {name k j side} {
     }
 }
 
+# both outer strips of a two-finger device to a met1 track at x
+proc outer_strips {name x} {
+    set y [dev_get $name y]
+    foreach j {0 2} {
+        strip_via $name $j $y
+        hbar m2 [strip_x $name $j] $x $y 0.36
+    }
+    via1_at $x $y
+}
+
 # a stub from gate pad k on side t or b out to y
 proc stub {name k side y} {
     set p [expr {$side eq "t" ? [pad_top $name] : [pad_bottom $name]}]
@@ -457,11 +467,7 @@ foreach side {p n} {
     via1_at $track $y_gate
 
     # floating nfet: source on the track, drain up to bn, gate from the bias line below
-    strip_via xfn$side 0 [dev_get xfn$side y]
-    strip_via xfn$side 2 [dev_get xfn$side y]
-    hbar m2 [strip_x xfn$side 0] $track [dev_get xfn$side y] 0.36
-    hbar m2 [strip_x xfn$side 2] $track [dev_get xfn$side y] 0.36
-    via1_at $track [dev_get xfn$side y]
+    outer_strips xfn$side $track
     gates xfn$side b 1 2
     set x_g [dev_get xfn$side x]
     vbar m1 $x_g $y_vbn2_low [pad_bottom xfn$side] 0.3
@@ -480,11 +486,7 @@ foreach side {p n} {
     tie xfp$side s {1}
 
     # floating pfet: drain on the track, gate up to vbp2
-    strip_via xfp$side 0 [dev_get xfp$side y]
-    strip_via xfp$side 2 [dev_get xfp$side y]
-    hbar m2 [strip_x xfp$side 0] $track [dev_get xfp$side y] 0.36
-    hbar m2 [strip_x xfp$side 2] $track [dev_get xfp$side y] 0.36
-    via1_at $track [dev_get xfp$side y]
+    outer_strips xfp$side $track
     gates xfp$side t 1 2
     vbar m1 [dev_get xfp$side x] [pad_top xfp$side] $y_vbp2 0.3
     via1_at [dev_get xfp$side x] $y_vbp2
