@@ -196,3 +196,26 @@ gives 199.5 and 120.1 points a cycle, and every row of ``clkgen_check`` is
 met there and at tt, ss_cold and ff_hot (``make crossings`` and
 ``signoff sim``, 2026-12-23). The case is kept as the row
 ``points_clock_cold``.
+
+KLayout LVS of the drawn op-amp
+-------------------------------
+
+The kit's KLayout LVS deck first read no device from ``cells/ota.spice``,
+because it takes devices only as M, C and R elements with units and cannot
+read ``$`` comments, while the schematic calls the kit's devices as
+subcircuits. It also looked for its deck under ``PDK_ROOT``, where this kit
+has none, and took the substrate as a net of its own. ``make klayout-lvs``
+now rewrites the schematic with ``tools/kit_lvs_netlist.awk``, runs
+``run_lvs.py`` with ``PDK_ROOT`` unset and absolute paths, names the
+substrate ``vss`` and lets the deck combine parallel fingers and dummies.
+The netlists then match, and a dummy gate left untied makes both this
+target and signoff's netgen LVS fail.
+
+Unit capacitors of the DCMFB
+----------------------------
+
+The first row of 10 x 10 um MIM units at a tighter pitch failed DRC. A
+cap_mim_m3_1 needs 1.34 um from its top plate to unrelated met3, and its
+bottom plate 1.2 um to other met3, so the units of C1 to C4 sit at a 13 um
+pitch.
+

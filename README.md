@@ -29,48 +29,60 @@ four.
 Results
 -------
 
-Every figure below is at the typical corner (tt, 1.8 V, 27 C unless a
-temperature is given) and comes from the schematic with junction areas and
-estimated wire loads. It was made by the `.ci/run` of commit cd3525a on
-2026-12-23, which ended SIGNOFF OPEN. The noise figure is an estimate from
-.noise of one op-amp plus sampled kT/C, not a simulation of the switched
-circuit.
+Every figure below was made by the `.ci/run` of commit 292cd66 on
+2026-12-23, which ended SIGNOFF OPEN for `signoff/ladder.toml` (every open
+item is on the pending list) and SIGNOFF PASS for `signoff/ota.toml`, in
+1276 s on 8 cores. The op-amps are the netlist extracted from their layout
+(capacitance only). The clock generator, bias, vref and the capacitor
+arrays and switches of the ladder are schematics with junction areas and
+estimated wire loads. The typical corner is tt, 1.8 V and 27 C, and the
+worst column is the worst of tt, ss_cold (1.62 V, -40 C) and ff_hot
+(1.98 V, 85 C), where a row carries its own temperatures at each of them.
 
-| Row | Figure | Limit | tt | Unit |
-|---|---|---|---|---|
-| gain_wide | pass_wide.gain_db | -1 to 1 | -0.22 | dB |
-| gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.23 | dB |
-| thd_wide | pass_wide.thd_db | at most -50 | -82.6 | dB |
-| function_typical | stop.atten_db, both ranges | at least 30 | 36.99 | dB |
-| pm_wide | loop_wide.pm_deg, worst op-amp and phase, -40 to 85 C | at least 55 | 79.5 | deg |
-| pm_narrow | loop_narrow.pm_deg, worst op-amp and phase, -40 to 85 C | at least 55 | 65.4 | deg |
-| cm_pm_wide | loop_wide.cm_pm_deg, worst, -40 to 85 C | at least 45 | 68.4 | deg |
-| cm_pm_narrow | loop_narrow.cm_pm_deg, worst, -40 to 85 C | at least 45 | 61.7 | deg |
-| dc_gain | opamp.dc_gain_db, worse range, -40 to 85 C | at least 60 | 62.8 | dB |
-| power_wide | pass_wide.power_uw | at most 180 | 119.6 | uW |
-| power_narrow | pass_narrow.power_uw | at most 50 | 38.6 | uW |
-| noise_wide | noise.out_uvrms (kT/C 91.3, op-amp 210.7), estimate | at most 250 | 229.6 | uVrms |
-| range_cm | range_step.cm_error_mv, worst step | at most 10 | 3.1 | mV |
-| range_bias | range_step.bias_error_mv, worst step | at most 10 | 0.002 | mV |
-| startup | startup.settle_cycles, worse range | at most 128 | 8 | cycles |
-| pm_mismatch | loop_wide.pm_deg, 10 samples | at least 55 | 70.5 | deg |
-| thd_mismatch | pass_wide.thd_db, 5 samples | at most -50 | -77.8 | dB |
-| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 119.6 (missed) | uW |
+| Row | Figure | Limit | tt | Worst | Unit |
+|---|---|---|---|---|---|
+| gain_wide | pass_wide.gain_db | -1 to 1 | -0.21 | -0.22 (ff_hot) | dB |
+| gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.22 | -0.22 (ff_hot) | dB |
+| thd_wide | pass_wide.thd_db | at most -50 | -84.7 | -83.2 (ss_cold) | dB |
+| function | stop.atten_db, both ranges | at least 30 | 36.99 | 36.94 (ss_cold) | dB |
+| pm_wide | loop_wide.pm_deg, worst op-amp and phase, -40 to 85 C | at least 55 | 86.4 | 83.5 (ss_cold, -40 C) | deg |
+| pm_narrow | loop_narrow.pm_deg, worst op-amp and phase, -40 to 85 C | at least 55 | 69.7 | 65.8 (ss_cold, -40 C) | deg |
+| cm_pm_wide | loop_wide.cm_pm_deg, worst, -40 to 85 C | at least 45 | 74.8 | 70.2 (ff_hot, 85 C) | deg |
+| cm_pm_narrow | loop_narrow.cm_pm_deg, worst, -40 to 85 C | at least 45 | 64.5 | 63.9 (ss_cold, -40 C) | deg |
+| dc_gain | opamp.dc_gain_db, worse range, -40 to 85 C | at least 60 | 67.0 | 65.7 (ff_hot, 85 C) | dB |
+| dc_gain_drawn | ota_open.dc_gain_db, the drawn op-amp alone | at least 60 | 67.0 | 65.7 (ff_hot, 85 C) | dB |
+| power_wide | pass_wide.power_uw | at most 180 | 126.1 | | uW |
+| power_narrow | pass_narrow.power_uw | at most 50 | 40.3 | | uW |
+| noise_wide | make noise, estimate (kT/C 91.3, op-amp 211.9) | at most 250 | 230.7 | | uVrms |
+| range_cm | range_step.cm_error_mv, worst step | at most 10 | 0.68 | 2.74 (ss_cold) | mV |
+| range_bias | range_step.bias_error_mv, worst step | at most 10 | 0.01 | 0.30 (ss_cold) | mV |
+| startup | startup.settle_cycles, worse range | at most 128 | 6 | 22 (ss_cold) | cycles |
+| ota_rail_start | ota_rail_start.settle_cycles, both starts and ranges | at most 32 | 15 | 16 (ff_hot) | cycles |
+| pm_mismatch | loop_wide.pm_deg, 10 samples | at least 55 | 85.5 | | deg |
+| thd_mismatch | pass_wide.thd_db, 5 samples | at most -50 | -83.4 | | dB |
+| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 126.1 (missed) | | uW |
 
-In the same run the op-amp block bench (`opamp`, schematic, tt, 27 C) gives
+The noise figure is an estimate from .noise of one op-amp, read from its
+schematic, plus sampled kT/C, and not a simulation of the switched circuit.
+It comes from `make noise` in the same run, because signoff takes no figure
+from a command that leaves its netlist unread. The drawn op-amp is 134.4 x
+93.3 um, with 992 fF of extracted wiring capacitance.
+
+In the same run the op-amp block bench (`opamp`, extracted, tt, 27 C) gives
 these figures, which no specification row holds:
 
 | Figure | Wide | Narrow | Target |
 |---|---|---|---|
-| unity-gain frequency into 2 pF plus 5.6 pF | 2.47 MHz | 0.68 MHz | 3 and 0.75 MHz |
-| slew, 20 to 80 % of a 1 V differential step | 0.90 V/us | 0.26 V/us | 1.5 V/us wide |
-| quiescent current with the CMFB clocked | 20.7 uA | 6.0 uA | 16 and 4 uA |
+| unity-gain frequency into 2 pF plus 5.6 pF | 2.49 MHz | 0.63 MHz | 3 and 0.75 MHz |
+| slew, 20 to 80 % of a 1 V differential step | 0.85 V/us | 0.25 V/us | 1.5 V/us wide |
+| quiescent current with the CMFB clocked | 21.8 uA | 6.3 uA | 16 and 4 uA |
 | quiescent output-stage current | 3.85 uA | 1.32 uA | |
 
-In the same run, in the filter, the op-amps cross over at 2.1 to 3.4 MHz
-(wide) and 0.55 to 0.81 MHz (narrow) with their in-filter feedback factors (`loop_wide`,
-`loop_narrow`). Unity-gain frequency, slew and quiescent current still miss
-the architecture's targets; the filter rows above judge the effect.
+In the same run, in the filter, the op-amps cross over at 2.0 to 3.8 MHz
+(wide) and 0.50 to 0.73 MHz (narrow) with their in-filter feedback factors
+(`loop_wide`, `loop_narrow`, tt, 27 C). Unity-gain frequency, slew and
+quiescent current still miss the architecture's targets, and the filter
+rows above judge the effect.
 
 The drawn capacitor counts give -0.21 dB at 0.25 fc, a -3 dB point at 1.008
 fc, 0.589 dB of ripple and 36.8 dB from 2.2 fc to fs/2 in the ideal
@@ -87,6 +99,29 @@ Blocks
 | `clkgen` | `cells/clkgen.spice` | non-overlapping two-phase clock with delayed phases and complements |
 | `bias` | `cells/bias.spice` | cascoded current distribution from the 1 uA reference, 1x or 1/4x by RANGE |
 | `vref` | `cells/vref.spice` | poly resistor divider with MOS decoupling for vcmo and vcmi |
+| `ota` layout | `layout/ota.tcl` | Magic script of the drawn op-amp, judged by `signoff/ota.toml` |
+
+The op-amp is drawn. `layout/ota.tcl` is a Magic script that places the
+kit's own device generators on a fixed grid, wires them on li, met1 and
+met2 (met3 and met4 at the capacitors) and writes `build/layout/ota.gds`.
+Every row whose cell is `ota` simulates the netlist extracted from it
+(capacitance only), and `signoff/ota.toml` judges the drawn op-amp alone:
+DRC, LVS, extraction and its DC gain from `benches/ota_open.sp`.
+
+| Region | Devices | Matching |
+|---|---|---|
+| centre, own n-well on tail | input pair, 2 x 8 fingers of 5/2 um | two rows, ABBA over BAAB in two-finger units, a dummy at each row end |
+| beside the pair, vdd well | tail halves, bias copies of ib | bias copies in one row |
+| bottom | first-stage loads and their reference, 8 + 8 + 4 fingers at L = 8 um | two rows, A B R B A over B A R A B, dummies at the ends |
+| above the bias bus | CMFB mirror, CMFB nfet and replica | mirror interdigitated with its diode, dummies at the ends |
+| left and right edges | output pairs with their floating sources beside the output pfets | mirrored about the centre |
+| middle | Miller capacitors, nulling resistors | side by side, same orientation |
+| top | DCMFB capacitors C3, C1 C2 C1 C2 C1 C2, C4 | C1 and C2 interleaved |
+
+The layout is 134.4 x 93.3 um. Its picture is `doc/ota_layout.png`, made
+by `make layout-png` (`tools/layout_png.py`).
+
+![op-amp layout](doc/ota_layout.png)
 
 The capacitor counts in `cells/ladder.spice` are generated by
 `model/ladder_caps.py`, which searches each integrator's scale factor for
@@ -120,17 +155,35 @@ Use
 
 The project needs the `signoff` command, which judges every bench against
 the specification's limits and the project's own rows. Only a run whose
-last line reads SIGNOFF PASS is signed off. It also needs ngspice, the
+last line reads SIGNOFF PASS is signed off. It also needs ngspice, Magic,
+Netgen, KLayout with a Python that has its module in `$PYTHON_EXE`, the
 SKY130 kit under `PDK_ROOT`, Python 3 and the packages of
 `requirements.txt`.
 
 | Command | Does |
 |---|---|
 | `make sim` | runs the filter benches (pass_wide, pass_narrow, stop) at typical and prints their table |
-| `make test` | installs the Python packages, runs pytest, prints the pending list, then runs `signoff run signoff/ladder.toml` |
+| `make layout` | draws the op-amp into `build/layout/ota.gds` |
+| `make klayout-lvs` | compares that layout with `cells/ota.spice` in the kit's KLayout LVS deck, and fails on any mismatch |
+| `make noise` | the noise estimate at typical, which fails above 250 uVrms |
+| `make layout-png` | remakes `doc/ota_layout.png` |
+| `make test` | installs the Python packages, runs pytest, prints the pending list, draws the op-amp, runs the KLayout LVS and the noise estimate, then `signoff run` on `signoff/ladder.toml` and `signoff/ota.toml` |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone.
-`make crossings` runs the block benches at the crossings of the supply and
-temperature ranges, outside CI. Rows not met yet and parts not built yet are
-listed with their figures and reasons in `signoff/pending`, which `make test`
-prints before the sign-off run.
+Rows not met yet and parts not built yet are listed with their figures and
+reasons in `signoff/pending`, which `make test` prints before the sign-off
+runs.
+
+The kit's KLayout deck reads devices only as M, C and R elements, so
+`tools/kit_lvs_netlist.awk` rewrites the schematic for it, and
+`run_lvs.py` finds its deck only with `PDK_ROOT` unset. Signoff takes no
+figure from a command bench that leaves its netlist unread, while the
+specification names the noise figure a schematic estimate. The noise rows
+therefore stand on the pending list with a tool reason, and `make noise`
+holds the schematic estimate to its 250 uVrms in CI.
+
+`make crossings` runs the block benches (`clkgen_check`, `bias_check`,
+`vref_check`, `opamp` and `pass_wide`) where the supply and temperature
+ranges cross and with the passives opposite the transistors, outside CI.
+Its corners are in `benches/crossings.toml` and its last results in
+`doc/crossings.rst`.
