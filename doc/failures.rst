@@ -210,12 +210,3 @@ now rewrites the schematic with ``tools/kit_lvs_netlist.awk``, runs
 substrate ``vss`` and lets the deck combine parallel fingers and dummies.
 The netlists then match, and a dummy gate left untied makes both this
 target and signoff's netgen LVS fail.
-
-Unit capacitors of the DCMFB
-----------------------------
-
-The first row of 10 x 10 um MIM units at a tighter pitch failed DRC. A
-cap_mim_m3_1 needs 1.34 um from its top plate to unrelated met3, and its
-bottom plate 1.2 um to other met3, so the units of C1 to C4 sit at a 13 um
-pitch.
-
