@@ -15,31 +15,9 @@ xref vdd 0 vcmo vcmi vref
 xload load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 vload load ib3 0
 
-* cmfb phases, 2 ns edges through 50 ohm: sample on p1, share on p2
-vp1 p1x 0 pulse(0 {vdd} {0.02*period} 2n 2n {0.5*period-0.04*period-4n} {period})
-vp2 p2x 0 pulse(0 {vdd} {0.52*period} 2n 2n {0.5*period-0.04*period-4n} {period})
-vp1b p1bx 0 pulse({vdd} 0 {0.02*period} 2n 2n {0.5*period-0.04*period-4n} {period})
-vp2b p2bx 0 pulse({vdd} 0 {0.52*period} 2n 2n {0.5*period-0.04*period-4n} {period})
-rp1 p1x p1 50
-rp2 p2x p2 50
-rp1b p1bx p1b 50
-rp2b p2bx p2b 50
+.include benches/cmfb_phases.inc
 
-* open loop: 1 gohm level-shifted feedback sets the operating point, 1 uf
-* couples the test signal, so the loop is open above 1 mhz / 1000
-xa gp gn op on op on ib1 vcmo 0 vdd vdd 0 vdd 0 ota
-vac sp 0 dc 0 ac 0.5
-vacn sn 0 dc 0 ac -0.5
-csp sp gp 1u
-csn sn gn 1u
-bfp fp 0 v = v(op) - v(vcmo) + v(vcmi)
-bfn fn 0 v = v(on) - v(vcmo) + v(vcmi)
-rfp fp gn 1g
-rfn fn gp 1g
-bmp mp 0 v = v(op) - v(vcmo) + v(xa.vbcm)
-bmn mn 0 v = v(on) - v(vcmo) + v(xa.vbcm)
-rmp mp xa.ctrl 1g
-rmn mn xa.ctrl 1g
+.include benches/open_loop.inc
 
 * output-stage current from a bench copy of the output nfet, its gate and
 * drain held at the levels of xa's through b sources, which load nothing
@@ -47,12 +25,6 @@ bcg copygate 0 v = v(xa.an)
 bcd copysupply 0 v = v(op)
 vcopy copysupply copydrain 0
 xcopy copydrain copygate 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-
-* worst in-filter load: output pin and the integrating capacitor of op-amp 1
-clap op 0 2p
-clan on 0 2p
-cfap op 0 5.6p
-cfan on 0 5.6p
 
 * unity-gain inverter for slew and supply current, cmfb clocked; the 1 gohm
 * paths only set the first operating point
