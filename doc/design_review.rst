@@ -219,7 +219,8 @@ names the bench, row or test that covers the case.
      - serious
      - The narrow-range phase margin was 60.0 deg at ss_cold and -40 C on
        the schematic, and 55.8 deg with the wiring that extraction can add
-       at the op-amp's inner nodes and outputs.
+       at the op-amp's inner nodes and outputs (``signoff sim`` runs of
+       ``loop_narrow`` on 2026-12-23).
      - Floating sources at 1 uA, which halves the impedance at the output
        pfet gates, and a 36 kohm nulling resistor (see the design failures).
        Each floating source is placed beside its output pfet.

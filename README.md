@@ -65,8 +65,8 @@ worst column is the worst of tt, ss_cold (1.62 V, -40 C) and ff_hot
 The noise figure is an estimate from .noise of one op-amp, read from its
 schematic, plus sampled kT/C, and not a simulation of the switched circuit.
 It comes from `make noise` in the same run, because signoff takes no figure
-from a command that leaves its netlist unread. The drawn op-amp is 134.4 x
-93.3 um, with 992 fF of extracted wiring capacitance.
+from a command that leaves its netlist unread. The drawn op-amp covers
+12,529 um2 and carries 992 fF of extracted wiring capacitance.
 
 In the same run the op-amp block bench (`opamp`, extracted, tt, 27 C) gives
 these figures, which no specification row holds:
@@ -118,8 +118,9 @@ DRC, LVS, extraction and its DC gain from `benches/ota_open.sp`.
 | middle | Miller capacitors, nulling resistors | side by side, same orientation |
 | top | DCMFB capacitors C3, C1 C2 C1 C2 C1 C2, C4 | C1 and C2 interleaved |
 
-The layout is 134.4 x 93.3 um. Its picture is `doc/ota_layout.png`, made
-by `make layout-png` (`tools/layout_png.py`).
+The layout is 134.4 x 93.3 um, and signoff measures 12,529 um2 in the CI run
+named under Results. Its picture is `doc/ota_layout.png`, made by
+`make layout-png` (`tools/layout_png.py`).
 
 ![op-amp layout](doc/ota_layout.png)
 
