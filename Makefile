@@ -5,7 +5,9 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LVS := $(PDK_ROOT)/sky130A/libs.tech/klayout/lvs/run_lvs.py
 
-.PHONY: install test pytest caps pending layout layout-png klayout-lvs noise sim crossings signoff clean
+.PHONY: install test pytest caps pending layout layout-png klayout-lvs noise sim plots crossings signoff clean
+
+include flow/ctrl/ctrl.mk
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -40,7 +42,7 @@ klayout-lvs: layout
 	  --lvs_sub=vss --set_schematic_simplify
 
 # every configuration runs whole, even after one fails
-signoff: layout
+signoff: layout ctrl-netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install pytest pending layout klayout-lvs noise signoff
@@ -54,11 +56,27 @@ noise:
 	SIGNOFF_HEADER=build/noise/header.spice SIGNOFF_DIR=build/noise SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 \
 	  $(PYTHON) model/noise_estimate.py --limit 250
 
-# the filter at one corner, its own table
-sim:
-	@for bench in pass_wide pass_narrow stop; do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
+# the filter's main benches at one corner side by side, one table
+SIM_BENCHES := pass_wide pass_narrow stop startup model_wide model_narrow agree
+SIM_CORES ?= 4
+
+sim: layout ctrl-netlist
+	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(SIM_CORES) --out build/sim; \
+	  status=$$?; cat build/sim/spec/table.md; exit $$status
+
+# datasheet curves from their own runs at tt, outside CI
+PLOT_CORES ?= 4
+PLOT_TONES := 5000,15000,20000,25000,40000,45000,50000,80000,160000
+PLOT_AMPLITUDES := 0.1,0.25,0.4,0.5
+
+plots: layout ctrl-netlist
+	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
+	  --at tone=$(PLOT_TONES) --out build/plots/response
+	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
+	  --at amplitude=$(PLOT_AMPLITUDES) --out build/plots/thd
+	signoff sim benches/datasheet.toml startup range_step model_wide --corner tt --samples 0 \
+	  -j $(PLOT_CORES) --out build/plots/steps
+	$(PYTHON) tools/datasheet_plots.py build/plots doc
 
 # shortest block benches where the ranges cross, outside CI
 CROSSING_BENCHES := clkgen_check bias_check vref_check opamp pass_wide

@@ -18,5 +18,5 @@ rmn mn xa.ctrl 1g
 * worst in-filter load: output pin and the integrating capacitor of op-amp 1
 clap op 0 2p
 clan on 0 2p
-cfap op 0 5.6p
-cfan on 0 5.6p
+cfap op 0 6p
+cfan on 0 6p

@@ -30,8 +30,8 @@ cfp outp sn 2p
 cfn outn sp 2p
 clp outp 0 2p
 cln outn 0 2p
-cip outp 0 5.6p
-cin outn 0 5.6p
+cip outp 0 6p
+cin outn 0 6p
 
 * the operating point holds both outputs at the start level, with the summing
 * nodes at vcmi and the cmfb control at its balance level vbcm, so c1 and c2

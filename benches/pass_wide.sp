@@ -1,5 +1,6 @@
 passband tone, wide range: gain and thd at 0.25 fc, supply power
 .include cells/ladder.spice
+.include build/ctrl/ctrl.spice
 
 .param fs=640k
 .param period={1/fs}
@@ -14,13 +15,18 @@ rclk clkx clk 50
 vrange rangex 0 {vdd}
 rrange rangex range 50
 
+* reset released after two clock periods
+vrst rstx 0 pwl(0 0 {2*period} 0 {2*period+2n} {vdd})
+rrst rstx rst_n 50
+
 * 1 vpp differential at the output, from 1 kohm differential
 vinp sp 0 sin(0.9 {amplitude} {tone})
 vinn sn 0 sin(0.9 {-amplitude} {tone})
 rinp sp inp 500
 rinn sn inn 500
 
-xdut inp inn outp outn clk range ibias vdd 0 ladder
+xdut inp inn outp outn clk range rst_n ready ibias vdd 0 ladder
+cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 

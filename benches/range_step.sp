@@ -1,5 +1,6 @@
 range switch with the input at zero: range up, clock up, clock down, range down
 .include cells/ladder.spice
+.include build/ctrl/ctrl.spice
 
 .param slow=6.25u
 .param fast=1.5625u
@@ -25,17 +26,22 @@ rclk clkx clk 50
 vrange rangex 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t4} {vdd} {t4+2n} 0)
 rrange rangex range 50
 
+* reset released after two slow clock periods
+vrst rstx 0 pwl(0 0 {2*slow} 0 {2*slow+2n} {vdd})
+rrst rstx rst_n 50
+
 * input at zero
 vin sin 0 0.9
 rinp sin inp 500
 rinn sin inn 500
 
-xdut inp inn outp outn clk range ibias vdd 0 ladder
+xdut inp inn outp outn clk range rst_n ready ibias vdd 0 ladder
+cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
+save v(outp) v(outn) v(ready) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 tran 125n 2950u
 
 let cm1 = 0.5*(v(xdut.u1p) + v(xdut.u1n)) - v(xdut.vcmo)
@@ -47,6 +53,12 @@ let bias3 = v(xdut.ib3)
 let stack1 = v(xdut.xo1.vbp2)
 let stack2 = v(xdut.xo2.vbp2)
 let stack3 = v(xdut.xo3.vbp2)
+let flag = v(ready)
+
+* common mode and ready for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt cm1 cm2 cm3 flag
 
 * bias references: narrow after 160 settling cycles, wide at the end of the
 * fast dwell; each sample is 10 ns before a rising clock edge

@@ -1,5 +1,6 @@
 supply ramp with the clock running, wide then narrow range
 .include cells/ladder.spice
+.include build/ctrl/ctrl.spice
 
 .param fs=640k
 .param wide=1
@@ -15,17 +16,23 @@ rclk clkx clk 50
 brange rangex 0 v = {wide}*v(vdd)
 rrange rangex range 50
 
+* reset held through the supply ramp and released at its end
+vrelease release 0 pwl(0 0 {ramp} 0 {ramp+2n} 1)
+brst rstx 0 v = v(vdd)*v(release)
+rrst rstx rst_n 50
+
 * input at zero
 vin sin 0 0.9
 rinp sin inp 500
 rinn sin inn 500
 
-xdut inp inn outp outn clk range ibias vdd 0 ladder
+xdut inp inn outp outn clk range rst_n ready ibias vdd 0 ladder
+cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
+save v(outp) v(outn) v(ready) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 set wr_singlescale
 set wr_vecnames
 foreach range 1 0
@@ -55,9 +62,10 @@ foreach range 1 0
   let stack1 = v(xdut.xo1.vbp2) - v(xdut.xo1.vbp2)[last]
   let stack2 = v(xdut.xo2.vbp2) - v(xdut.xo2.vbp2)[last]
   let stack3 = v(xdut.xo3.vbp2) - v(xdut.xo3.vbp2)[last]
+  let flag = v(ready)
   let points = length(time)
   echo "time_points = $&points"
-  wrdata {$name}.txt cm1 cm2 cm3 bias1 bias2 bias3 stack1 stack2 stack3
+  wrdata {$name}.txt cm1 cm2 cm3 bias1 bias2 bias3 stack1 stack2 stack3 flag
   destroy all
 end
 .endc

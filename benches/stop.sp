@@ -1,5 +1,6 @@
 stopband tone at 2.2 fc, wide then narrow range
 .include cells/ladder.spice
+.include build/ctrl/ctrl.spice
 
 .param fs=640k
 .param wide=1
@@ -14,12 +15,17 @@ rclk clkx clk 50
 vrange rangex 0 {wide*vdd}
 rrange rangex range 50
 
+* reset released after two clock periods
+vrst rstx 0 pwl(0 0 {2*period} 0 {2*period+2n} {vdd})
+rrst rstx rst_n 50
+
 vinp sp 0 sin(0.9 {amplitude} {tone})
 vinn sn 0 sin(0.9 {-amplitude} {tone})
 rinp sp inp 500
 rinn sn inn 500
 
-xdut inp inn outp outn clk range ibias vdd 0 ladder
+xdut inp inn outp outn clk range rst_n ready ibias vdd 0 ladder
+cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 

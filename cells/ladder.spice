@@ -1,9 +1,10 @@
 * third-order elliptic switched-capacitor ladder, fc = fs/32
-.subckt ladder inp inn outp outn clk range ibias vdd vss
+.subckt ladder inp inn outp outn clk range rst_n ready ibias vdd vss
 
-* shared blocks
+* shared blocks; the range pin reaches the bias only through the synchroniser of ctrl
+xctrl clk rst_n range range_sync ready vdd vss ctrl
 xclk clk p1 p1d p1db p2 p2d p2db vdd vss clkgen
-xbias ibias range ib1 ib2 ib3 vdd vss bias
+xbias ibias range_sync ib1 ib2 ib3 vdd vss bias
 xref vdd vss vcmo vcmi vref
 
 * op-amps: 1 and 3 integrate on p1, 2 on p2; each shares its cmfb charge in its hold phase
@@ -23,6 +24,7 @@ cw_p2d p2d vss 50f
 cw_p2db p2db vss 50f
 cw_vcmo vcmo vss 50f
 cw_vcmi vcmi vss 50f
+cw_range_sync range_sync vss 10f
 cw_ib1 ib1 vss 20f
 cw_ib2 ib2 vss 20f
 cw_ib3 ib3 vss 20f
@@ -167,12 +169,15 @@ xu24 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu25 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu26 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu27 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu28 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu29 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_cin top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu4 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_cd1 top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -187,6 +192,7 @@ xu3 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_cc13 top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_ci2 top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -208,17 +214,10 @@ xu15 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu16 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu17 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu18 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu19 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu20 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu21 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu22 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu23 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu24 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_c12 top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu1 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xu2 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_c32 top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -243,6 +242,9 @@ xu14 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu15 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu16 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xu17 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu18 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu19 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu20 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
 .subckt ladder_c23 top bottom
 xu0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10

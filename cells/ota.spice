@@ -37,13 +37,13 @@ xnps vbp2 nmid vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * floating class-AB current sources, one per side
 xpfa bn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 1 uA into the floating pair, which keeps the pole at bn above the narrow-range crossover
-xfna bn vbn2 an vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.5 uA at the density of xns2
-xfpa an vbp2 bn bn sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 0.5 uA at the density of xps2, own well on bn
+xfna bn vbn2 an vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 0.4 uA at the density of xns2
+xfpa an vbp2 bn bn sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ about 0.6 uA at the density of xps2, own well on bn
 xpfb bp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xpfa
 xfnb bp vbn2 ap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xfna
 xfpb ap vbp2 bp bp sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xfpa
 
-* push-pull outputs, 2.5 uA quiescent
+* push-pull outputs, about 3.9 uA quiescent at tt
 xn5 outp an vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 5 times xns1
 xp5 outp bn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ 5 times xps1
 xn6 outn ap vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ matched to xn5

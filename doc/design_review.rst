@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and again later by reading the plan against the
 specification. The drawn op-amp, the model and the control logic were
-reviewed the same way before they were built (R15 to R23). Each fault below was shown by a failing case, and the plan was
-fixed before the circuits were drawn. No limit was eased. The last column
+reviewed the same way before they were built (R15 to R23), and R24 and R25
+were found by runs once the model and the logic were built. Each fault below
+was shown by a failing case, and the plan was fixed before the circuits were
+drawn, or where a run found it, before the part landed. No limit was eased. The last column
 names the bench, row or test that covers the case.
 
 .. list-table::
@@ -214,7 +216,8 @@ names the bench, row or test that covers the case.
        on every change raises ``ready`` at 66 clocks.
      - A change during the start-up count leaves the larger of the
        remaining count and 64.
-     - ``ctrl_bench``; ctrl is not built yet and is on the pending list.
+     - ``ctrl_bench`` checks ready against 128 clocks with the request high
+       and low at reset and with a change during the start-up count.
    * - R23
      - serious
      - The narrow-range phase margin was 60.0 deg at ss_cold and -40 C on
@@ -225,3 +228,28 @@ names the bench, row or test that covers the case.
        pfet gates, and a 36 kohm nulling resistor (see the design failures).
        Each floating source is placed beside its output pfet.
      - ``loop_narrow`` at ss_cold on the extracted op-amp.
+   * - R24
+     - serious
+     - Found by a run of the model, not by reading: the drawn counts gave
+       0.614 dB of ripple at the ripple edge fc/1.150, against 0.6 dB. The
+       capacitor search judged the ripple on a grid over 0 to fs/2 whose
+       last point in the band lay at 0.867 fc, where it read 0.589 dB.
+     - The ripple band has its own grid ending on its edge, and the search
+       keeps 0.02 dB for the op-amps. The new counts (96 units a side, as
+       before) give 0.569 dB, a -3 dB point at 0.998 fc and 36.2 dB of
+       stopband. Their slowest pole decays by 21.2 cycles, so 160 settling
+       cycles leave -65.6 dB of the start transient instead of -72 dB.
+     - ``caps`` rows; ``model_ripple_wide`` and ``model_ripple_narrow`` at
+       every corner.
+   * - R25
+     - serious
+     - Found by a run: with ``ctrl`` in the top level a time point of the
+       whole filter costs about 27 ms instead of 8 ms (a 25-cycle
+       ``pass_wide`` run at tt), far above the 3.6 ms of the CI budget, and
+       the kit's flip-flops alone lose clock edges at ngspice's default
+       truncation-error tolerance.
+     - None for the cost: the logic stays in every whole-filter bench, as
+       the specification asks, and CI takes about an hour. A tighter
+       ``trtol`` doubles the time points (278 a cycle), so the benches keep
+       the default and ``startup`` checks the ready cycle in the filter.
+     - ``.ci/run`` prints its wall time; ``startup`` prints ``ready_cycles``.

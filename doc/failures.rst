@@ -210,3 +210,66 @@ now rewrites the schematic with ``tools/kit_lvs_netlist.awk``, runs
 substrate ``vss`` and lets the deck combine parallel fingers and dummies.
 The netlists then match, and a dummy gate left untied makes both this
 target and signoff's netgen LVS fail.
+
+Wide-range power stretch, one attempt
+-------------------------------------
+
+The stretch row asks for 100 uW in the wide range, against 126.1 uW
+extracted at tt. Everything but the op-amps takes about 7.6 uW there, so
+each op-amp may draw about 17.1 uA instead of 21.8 uA. One attempt and one
+refinement were simulated on a copy of commit 60a0dca with the op-amp as its
+schematic (``signoff sim --schematic``, tt and ss_cold, and ``make noise``,
+2026-12-23). The class-AB stack diodes went from two to three fingers
+(output current 3.85 to 2.82 uA at tt), the load reference from 2 uA to
+0.5 uA in one finger, the loads from 8 to 7 fingers and the CMFB branch and
+its copies to half current.
+
+The refinement draws 97.4 uW wide and 31.9 uW narrow at tt, with gain,
+THD, DC gain, both phase margins, startup and noise (207.4 uVrms) met where
+they were run. The narrow-range margin at ss_cold fell from 66.6 to
+57.3 deg on the schematic. Three rows were missed at ss_cold. The output-stage
+current read 1.64 uA against the 1.9 uA floor of ``opamp_output_current``,
+because that current at ss_cold is 0.59 of its tt value. ``ota_rail_start``
+took 48 cycles against 32 and ended 12.2 mV from vcmo against 10 mV,
+because the halved CMFB transconductance doubles the common-mode offset that
+the control must absorb. The change was not adopted. Keeping the full CMFB
+and at least 3.25 uA of output current, the same cuts reach about 107 uW, so
+the stretch needs the op-amps 1 and 2 sized for their smaller loads. The
+mismatch samples, the ff_hot transients, the extracted op-amp and the layout
+were not run for this attempt.
+
+Ripple judged short of its edge
+-------------------------------
+
+The first run of ``model_wide`` read 0.617 to 0.620 dB of passband ripple at
+tt, ss_cold and ff_hot, against 0.6 dB, with the counts then drawn
+(28 4 3 4 1 25 3 2 18 4 2 2). The ideal response of those counts was
+already 0.614 dB at the ripple edge fc/1.150. The capacitor search had
+judged the ripple on its grid over 0 to fs/2, whose last point inside the
+band lay at 0.867 fc, and read 0.589 dB there. ``model/ladder_caps.py`` now
+takes the ripple on a grid of its own that ends on the edge, and its search
+keeps 0.02 dB of the limit for the op-amps, which the model showed to add
+0.003 to 0.006 dB. The new counts (30 5 3 4 2 19 2 2 21 4 2 2, still 96
+units a side) give 0.569 dB, and ``model_wide`` reads 0.5694 dB with the
+extracted op-amp at tt (``signoff sim``, 2026-12-23).
+
+Kit flip-flops in the analog transient
+--------------------------------------
+
+With ``ctrl`` in the top level, a 25-cycle ``pass_wide`` run at tt took
+84 s against 25 s without it, with the same 3,100 time points and 10 % more
+Newton iterations, so each time point costs about 27 ms instead of 8 ms.
+The 536 transistors of the extracted kit cells, with their coupling
+capacitors, cost more than the rest of the filter. KLU instead of the
+default solver saved 18 %. In a bench of ``ctrl`` alone at the default
+truncation-error tolerance, a lone dfrtp_1 missed 4 to 5 of 200 toggles;
+``trtol=1`` cured it, but in the whole filter it raised the time points to
+278 a cycle, above the 200 of the time-point rows, and the run time by 2.3
+times. ``method=gear`` at the default tolerance still raised ``ready`` 85
+cycles after reset in that bench. In ``startup`` at tt, with the default
+tolerance, ``ready`` rose 104 cycles after the ramp in the narrow range and
+not within the 200 recorded cycles in the wide range, while the bias nodes
+held their level through both records, so the synchronised range did not
+move on its own. The whole-filter benches keep the default tolerance, and
+the row ``ctrl_ready_after_settling`` stands open until the count can be
+simulated in the filter at a cost that CI can carry.

@@ -103,7 +103,9 @@ def figures(caps, points=4001):
     x0, x1 = fine[first - 1], fine[first]
     y0, y1 = gain[first - 1], gain[first]
     f3db = x0 + (x1 - x0) * (-3.0 - y0) / (y1 - y0)
-    passband = gain[fine <= fc * FP_OVER_FC]
+    # the ripple band gets its own grid, which ends exactly on its edge
+    band = np.linspace(1e-4, fc * FP_OVER_FC, points)
+    passband = 20 * np.log10(np.abs(response(caps, band)[:, 2]))
     stop = fine >= 2.2 * fc
     states = np.abs(response(caps, fine[fine <= 2 * fc]))
     return {
@@ -130,9 +132,16 @@ LIMITS = {
 }
 
 
-def violations(values):
+# the search keeps 0.02 dB of the ripple limit for the op-amps' finite gain and
+# settling, which the model adds to the response of the drawn counts
+SEARCH_MARGINS = {"ripple_db": -0.02}
+
+
+def violations(values, margins=None):
     bad = []
     for name, (low, high) in LIMITS.items():
+        if margins and name in margins and high is not None:
+            high += margins[name]
         if low is not None and values[name] < low:
             bad.append(f"{name} {values[name]:.3f} below {low}")
         if high is not None and values[name] > high:
@@ -172,10 +181,10 @@ def search():
     for total, caps in sets:
         if best is not None and total > best[0]:
             break
-        if violations(figures(caps, points=801)):
+        if violations(figures(caps, points=801), SEARCH_MARGINS):
             continue
         values = figures(caps)
-        if violations(values):
+        if violations(values, SEARCH_MARGINS):
             continue
         if best is None or values["atten_db"] > best[1]:
             best = (total, values["atten_db"], caps)

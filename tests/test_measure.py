@@ -416,3 +416,50 @@ def test_header_missing_is_refused(tmp_path):
     path.write_text(" 0.0  0.9\n 1e-6  0.9\n")
     with pytest.raises(measure.MeasureError, match="header"):
         measure.read_record(path)
+
+
+# ready flag against settling
+
+def ready_record(path, rise_at, count=64):
+    # the flag steps up half-way between samples rise_at - 1 and rise_at
+    time = jittered_grid(count * PERIOD, 16 * count + 1, 11)
+    common = exponential(time, 0.9, 0.0, 21)
+    flag = np.where(time > PERIOD / 2 + (rise_at - 0.5) * PERIOD, 1.8, 0.0)
+    return write_record(path, time, {"v(cm)": common, "v(ready)": flag})
+
+
+@pytest.mark.parametrize("rise_at, margin", [(40, 19), (10, -11)], ids=["late", "early"])
+def test_ready_margin_has_its_sign(tmp_path, rise_at, margin):
+    path = ready_record(tmp_path / "out.txt", rise_at)
+    code, out, err = cli("settle", path, "--period", PERIOD, "--first", PERIOD / 2, "--count", 64,
+                         "--signal", "v(cm)", "--target", 0.9, "--ready", "v(ready)")
+    assert code == 0, err
+    values = figures(out)
+    assert values["settle_cycles"] == 21
+    assert values["ready_cycles"] == rise_at
+    assert values["ready_margin_cycles"] == margin
+
+
+def test_ready_that_falls_again_counts_from_its_last_rise(tmp_path):
+    samples = np.array([0, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8])
+    assert measure.rise_index(samples, 0.9) == 5
+    assert measure.rise_index(np.full(8, 1.8), 0.9) == 0
+
+
+def test_ready_that_never_rises_prints_no_ready_figure(tmp_path):
+    time = jittered_grid(16 * PERIOD, 257, 12)
+    path = write_record(tmp_path / "out.txt", time, {"v(cm)": np.full_like(time, 0.9),
+                                                     "v(ready)": np.zeros_like(time)})
+    code, out, err = cli("settle", path, "--period", PERIOD, "--first", PERIOD / 2, "--count", 16,
+                         "--signal", "v(cm)", "--target", 0.9, "--ready", "v(ready)")
+    assert code == 0, err
+    assert figures(out) == {"settle_cycles": 0, "error_mv": 0}
+    assert "not above" in out
+
+
+def test_missing_ready_column_fails(tmp_path):
+    path = ready_record(tmp_path / "out.txt", 40)
+    code, out, err = cli("settle", path, "--period", PERIOD, "--first", PERIOD / 2, "--count", 64,
+                         "--signal", "v(cm)", "--target", 0.9, "--ready", "v(flag)")
+    assert code != 0
+    assert not FIGURE.search(out)

@@ -296,6 +296,15 @@ def settle_metrics(signals, targets, tolerance=0.010):
     return Settle(max(cycles for cycles, _ in each), max(error for _, error in each), each)
 
 
+def rise_index(samples, threshold):
+    """First sample from which a flag stays above threshold to the end."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size == 0 or not samples[-1] > threshold:
+        raise MeasureError(f"the flag is not above {threshold:g} V at the end of the record")
+    low = np.flatnonzero(samples <= threshold)
+    return 0 if low.size == 0 else int(low[-1]) + 1
+
+
 # command line
 
 class Parser(argparse.ArgumentParser):
@@ -387,6 +396,20 @@ def run_settle(options):
             f"{cycles} of {options.count}, last sample off by {error_mv:.4f} mV")
     lines.append(f"{options.name} = {format_value(settle.cycles)}")
     lines.append(f"{options.error_name} = {format_value(settle.error_mv)}")
+
+    # a flag that never rises leaves its figures out, so that their rows fail unmeasured
+    # while the settling figures stand
+    if options.ready is not None:
+        flag = parse_signal(options.ready, record.columns)
+        try:
+            rise = rise_index(sample(record, flag, options.first, options.period, options.count),
+                              options.ready_threshold)
+        except MeasureError as error:
+            lines.append(f"# {flag.label()}: {error}, so no ready figure is printed")
+            return lines
+        lines.append(f"# {flag.label()}: above {options.ready_threshold:g} V from sample {rise} on")
+        lines.append(f"ready_cycles = {rise}")
+        lines.append(f"ready_margin_cycles = {rise - settle.cycles}")
     return lines
 
 
@@ -427,6 +450,9 @@ def build_parser():
     settle.add_argument("--tolerance", type=finite, default=0.010, metavar="V")
     settle.add_argument("--name", type=figure_name, default="settle_cycles", metavar="FIGURE")
     settle.add_argument("--error-name", type=figure_name, default="error_mv", metavar="FIGURE")
+    settle.add_argument("--ready", metavar="SPEC",
+                        help="flag whose rise is timed against the settling, in samples")
+    settle.add_argument("--ready-threshold", type=finite, default=0.9, metavar="V")
     settle.set_defaults(run=run_settle)
 
     worst = commands.add_parser("worst", help="least or largest of some values")

@@ -1,0 +1,5 @@
+[[cell]]
+name = "sky130_fd_sc_hd__dfrtp_1"
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
