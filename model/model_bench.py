@@ -55,7 +55,7 @@ STOPBAND = np.concatenate([
 ])
 PASSBAND = np.concatenate([np.arange(0.05, ladder_caps.FP_OVER_FC, 0.01),
                            [ladder_caps.FP_OVER_FC, QUARTER]])
-TRANSITION = np.arange(0.95, 1.065, 0.005)
+TRANSITION = np.arange(0.90, 1.30, 0.005)
 AMPLITUDE_STEP_DB = 0.1
 
 

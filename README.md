@@ -149,7 +149,8 @@ rate, settles linearly at beta times GBW over the half period less 25 ns,
 and passes a soft limit at the measured swing. `model_wide` and
 `model_narrow` measure A, GBW, slew and swing on the extracted op-amp at
 their corner, read the counts from `cells/ladder.spice` and run the model at
-107 stopband tones and 106 passband tones. `agree` compares the model with
+107 stopband tones from 2.2 fc to fs/2 and at passband and transition tones
+from 0.05 to 1.3 fc. `agree` compares the model with
 its own whole-filter run at 0.25 fc. The same model source runs in Icarus
 Verilog and in Verilator, and `tests/test_model.py` compares the two.
 
