@@ -265,8 +265,9 @@ default solver saved 18 %. In a bench of ``ctrl`` alone at the default
 truncation-error tolerance, a lone dfrtp_1 missed 4 to 5 of 200 toggles;
 ``trtol=1`` cured it, but in the whole filter it raised the time points to
 278 a cycle, above the 200 of the time-point rows, and the run time by 2.3
-times. ``method=gear`` at the default tolerance still raised ``ready`` 85
-cycles after reset in that bench. In ``startup`` at tt, with the default
+times. ``method=gear`` at the default tolerance still raised ``ready`` about 84
+cycles after reset in that bench, and ``chgtol=1e-16`` about 88 cycles after
+it, against the 128 of the logic bench and of a ``trtol=1`` run. In ``startup`` at tt, with the default
 tolerance, ``ready`` rose 104 cycles after the ramp in the narrow range and
 not within the 200 recorded cycles in the wide range, while the bias nodes
 held their level through both records, so the synchronised range did not

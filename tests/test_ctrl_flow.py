@@ -15,7 +15,7 @@ NAMES = ctrl_flow.TIMING_SLACKS + ctrl_flow.TIMING_COUNTS
 
 
 def test_timing_figures_keep_sign():
-    found = ctrl_flow.figures((CASES / "ctrl_timing.log").read_text(), NAMES, "case")
+    found = ctrl_flow.figures((CASES / "ctrl_timing_report.txt").read_text(), NAMES, "case")
     assert found["setup_slack_ns"] == pytest.approx(8.5471)
     assert found["hold_slack_ns"] == pytest.approx(-0.032)
     assert min(found[name] for name in ctrl_flow.TIMING_SLACKS) == pytest.approx(-0.032)
@@ -24,7 +24,7 @@ def test_timing_figures_keep_sign():
 
 
 def test_garbled_timing_fails():
-    text = (CASES / "ctrl_timing_garbled.log").read_text()
+    text = (CASES / "ctrl_timing_report_garbled.txt").read_text()
     with pytest.raises(ctrl_flow.FlowError, match="hold_slack_ns = nan"):
         ctrl_flow.figures(text, ctrl_flow.TIMING_SLACKS, "case")
     with pytest.raises(ctrl_flow.FlowError, match="unannotated_drivers"):
@@ -32,7 +32,7 @@ def test_garbled_timing_fails():
 
 
 def test_repeated_figure_fails():
-    text = (CASES / "ctrl_timing.log").read_text()
+    text = (CASES / "ctrl_timing_report.txt").read_text()
     with pytest.raises(ctrl_flow.FlowError, match="found 2"):
         ctrl_flow.figures(text + "hold_slack_ns = 0.5\n", NAMES, "case")
 

@@ -208,7 +208,7 @@ def test_a_sweep_without_the_rails_fails():
 
 
 def test_a_missing_or_distant_operating_point_fails():
-    text = (CASES / "model_missing_level.log").read_text()
+    text = (CASES / "model_missing_level.txt").read_text()
     with pytest.raises(opamp_figures.FigureError, match="no operating point"):
         opamp_figures.read_levels(text, 1.8, opamp_figures.LEVELS["opamp"])
     good = {"op": 0.9, "on": 0.9, "gp": 0.504, "gn": 0.504, "vcmo": 0.9, "vcmi": 0.504}
