@@ -234,7 +234,14 @@ the row names.
      - 75.6
      - dB
      - model and noise estimate
-   * - function, stop, agreement, range_cm, range_bias, startup
+   * - agreement, wide range only
+     - at most 0.3
+     - 0.005
+     - 0.007
+     - 0.012
+     - dB
+     - model against transistors
+   * - function, range_cm, range_bias, startup
      - as locked
      - not read
      - not read
@@ -248,9 +255,12 @@ transistors, with the op-amps extracted and ctrl as extracted kit cells.
 The in-band noise is 218.2 uVrms at tt, against 250 uVrms (``make noise``
 of 2026-12-23 on the present capacitor counts). It is an estimate from
 .noise of one op-amp schematic plus sampled kT/C, not a noise simulation
-of the switched filter. ``agree`` gave 0.0053 dB (wide) and 0.0093 dB
-(narrow) at tt against 0.3 dB, from a ``signoff sim`` run of commit
-bd750c8's tree (the model at -0.298 dB, the filter at -0.303 dB, wide).
+of the switched filter. The agreement values of the table were
+computed with ``agree``'s own measurement from the wide-range records that
+its command had left in the CI run folders before it ended (the model at
+-0.298 dB at every corner, the filter from -0.303 to -0.311 dB). In the
+narrow range ``agree`` gave 0.0093 dB at tt in a ``signoff sim`` run of
+commit bd750c8's tree.
 
 The control logic has 0 failures in 7,266 checks of ``ctrl_bench``, no
 unknown output after reset on the RTL and on the gate netlist, and through
