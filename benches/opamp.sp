@@ -26,28 +26,9 @@ bcd copysupply 0 v = v(op)
 vcopy copysupply copydrain 0
 xcopy copydrain copygate 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
-* unity-gain inverter for slew and supply current, cmfb clocked; the 1 gohm
-* paths only set the first operating point
+.param step_cycles=30
 vddt vddt 0 {vdd}
-xt tp tn top ton top ton ib2 vcmo p1 p1b p2 p2b vddt 0 ota
-vstep stp 0 pwl(0 0 {30*period+0.26*period} 0 {30*period+0.26*period+2n} 0.5)
-vstepn stn 0 pwl(0 0 {30*period+0.26*period} 0 {30*period+0.26*period+2n} -0.5)
-rsp stp sxp 500
-rsn stn sxn 500
-csxp sxp tp 2p
-csxn sxn tn 2p
-cftp top tn 2p
-cftn ton tp 2p
-btp ftp 0 v = v(top) - v(vcmo) + v(vcmi)
-btn ftn 0 v = v(ton) - v(vcmo) + v(vcmi)
-rtp ftp tn 1g
-rtn ftn tp 1g
-bmtp mtp 0 v = v(top) - v(vcmo) + v(xt.vbcm)
-bmtn mtn 0 v = v(ton) - v(vcmo) + v(xt.vbcm)
-rmtp mtp xt.ctrl 1g
-rmtn mtn xt.ctrl 1g
-cltp top 0 2p
-cltn ton 0 2p
+.include benches/unity_inverter.inc
 
 .control
 foreach range 1 0
