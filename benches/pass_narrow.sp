@@ -32,6 +32,10 @@ cloadn outn 0 2p
 
 .tran 125n 1.8m
 
+* KLU instead of the default sparse solver: the same power to 0.01 uW at about
+* three quarters of the time (25-cycle pass_wide at tt with ctrl, 2026-12-23)
+.option klu
+
 .control
 save v(outp) v(outn) v(vdd) i(vdd)
 run

@@ -40,6 +40,10 @@ cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* KLU instead of the default sparse solver: the same power to 0.01 uW at about
+* three quarters of the time (25-cycle pass_wide at tt with ctrl, 2026-12-23)
+.option klu
+
 .control
 save v(outp) v(outn) v(ready) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 tran 125n 2950u

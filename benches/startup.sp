@@ -31,6 +31,15 @@ cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* KLU instead of the default sparse solver: the same power to 0.01 uW at about
+* three quarters of the time (25-cycle pass_wide at tt with ctrl, 2026-12-23)
+.option klu
+* ctrl's kit flip-flops keep their count in ngspice only at a tighter truncation-error
+* tolerance: at the default of 7 and at 3 a 290-cycle run of ctrl alone gained
+* edges, at 2 and at 1 ready rose on the 128th edge and 64 edges after a change
+* (Design failures, Kit flip-flops in the analog transient)
+.option trtol=2
+
 .control
 save v(outp) v(outn) v(ready) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 set wr_singlescale

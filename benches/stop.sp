@@ -29,6 +29,10 @@ cready ready 0 10f
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* KLU instead of the default sparse solver: the same power to 0.01 uW at about
+* three quarters of the time (25-cycle pass_wide at tt with ctrl, 2026-12-23)
+.option klu
+
 .control
 save v(outp) v(outn)
 set wr_singlescale

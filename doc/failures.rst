@@ -271,6 +271,20 @@ it, against the 128 of the logic bench and of a ``trtol=1`` run. In ``startup`` 
 tolerance, ``ready`` rose 104 cycles after the ramp in the narrow range and
 not within the 200 recorded cycles in the wide range, while the bias nodes
 held their level through both records, so the synchronised range did not
-move on its own. The whole-filter benches keep the default tolerance, and
-the row ``ctrl_ready_after_settling`` stands open until the count can be
-simulated in the filter at a cost that CI can carry.
+move on its own. In a 290-cycle bench of ``ctrl`` alone with a range change after
+180 cycles, the default tolerance let the synchronised range and ``ready``
+flip at falling clock edges within five cycles of reset: the time step
+crossed the whole clock edge in one or two steps of 0.6 to 1.4 ns, and the
+latches settled in the wrong state. Time-point corners every 0.2 or 0.4 ns
+across both clock edges did not cure it (``ready`` after 109 and 110 cycles),
+nor did ``trtol=3`` (105 cycles, and 55 after the change). At ``trtol=2``
+and ``trtol=1`` ``ready`` rose on the 128th edge after reset and on the 64th
+after the change, at 1.16 and 1.34 times the time points of the default.
+Device bypass saved nothing once the KLU solver was in use, and KLU alone cut
+a 25-cycle ``pass_wide`` run at tt from 79 s to 58 s with the same power to
+0.01 uW. So every whole-filter deck uses KLU, ``startup``, whose figures
+depend on the count, runs at ``trtol=2``, and the own row
+``ctrl_ready_count`` fails if ``ready`` rises on any edge but the 128th
+after the ramp. The other whole-filter benches keep the default tolerance:
+their range stays fixed or, in ``range_step``, its bias errors show a range
+that moves on its own.
