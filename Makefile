@@ -64,8 +64,10 @@ sim: layout ctrl-netlist
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(SIM_CORES) --out build/sim; \
 	  status=$$?; cat build/sim/spec/table.md; exit $$status
 
-# datasheet curves from their own runs at tt, outside CI
+# datasheet curves from their own runs at tt, outside CI; PLOT_STEPS=build/signoff/ladder
+# takes the start-up, range-step and op-amp records of the last make signoff instead
 PLOT_CORES ?= 4
+PLOT_STEPS ?=
 PLOT_TONES := 5000,15000,20000,25000,40000,45000,50000,80000,160000
 PLOT_AMPLITUDES := 0.1,0.25,0.4,0.5
 
@@ -74,9 +76,13 @@ plots: layout ctrl-netlist
 	  --at tone=$(PLOT_TONES) --out build/plots/response
 	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
 	  --at amplitude=$(PLOT_AMPLITUDES) --out build/plots/thd
+ifeq ($(PLOT_STEPS),)
 	signoff sim benches/datasheet.toml startup range_step model_wide --corner tt --samples 0 \
 	  -j $(PLOT_CORES) --out build/plots/steps
 	$(PYTHON) tools/datasheet_plots.py build/plots doc
+else
+	$(PYTHON) tools/datasheet_plots.py build/plots doc --steps $(PLOT_STEPS)
+endif
 
 # shortest block benches where the ranges cross, outside CI
 CROSSING_BENCHES := clkgen_check bias_check vref_check opamp pass_wide

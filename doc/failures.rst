@@ -288,3 +288,19 @@ depend on the count, runs at ``trtol=2``, and the own row
 after the ramp. The other whole-filter benches keep the default tolerance:
 their range stays fixed or, in ``range_step``, its bias errors show a range
 that moves on its own.
+
+The ``.ci/run`` of commit d46cfde showed that ``trtol=2`` is not enough in
+the filter either. ``ready`` rose on the 128th edge after the ramp in the
+wide range at tt and ss_cold, but 121 (tt) and 140 (ss_cold) cycles after
+it in the narrow range, whose 6.25 us period lets the time step grow four
+times as long between edges, and not within 200 cycles in either range at
+ff_hot. In ``ctrl`` alone at ff_hot, ``ready`` rose after 103 cycles at
+``trtol=2`` and after 116 at ``trtol=1``, against 127 in the same bench at
+tt, and a lone dfrtp_1 toggling through one inverter at ff_hot toggled on
+every clock edge twice at the default tolerance and right at ``trtol=1``.
+The logic benches count 128 and 64 on the RTL and on the gate netlist, so
+the rows ``ctrl_ready_count`` and ``ctrl_ready_after_settling`` stand open
+on the simulation of the kit flip-flops. A tighter tolerance costs more
+than CI can carry (``startup`` took 41 to 45 minutes a corner at
+``trtol=2``); the next step is a ``ctrl`` with fewer flip-flops and cells,
+so that a tighter tolerance costs less.

@@ -136,7 +136,7 @@ def plot_thd(runs, work, opamp, target):
     plt.close(figure)
 
 
-def plot_steps(runs, target):
+def plot_steps(runs, target, stamp):
     startup = measure.read_record(run_folders(str(runs / "spec/startup/tt"))[0] / "wide.txt")
     steps = measure.read_record(run_folders(str(runs / "spec/range_step/tt"))[0] / "steps.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100)
@@ -153,7 +153,7 @@ def plot_steps(runs, target):
         axis.set_ylabel("mV")
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7, ncol=4)
-    figure.text(0.01, 0.01, STAMP, fontsize=6, color="grey")
+    figure.text(0.01, 0.01, stamp, fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
@@ -163,14 +163,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", type=pathlib.Path, help="folder of the make plots runs")
     parser.add_argument("out", type=pathlib.Path, help="folder for the images")
+    parser.add_argument("--steps", type=pathlib.Path, metavar="FOLDER",
+                        help="a sign-off run's folder to read startup, range_step and model_wide at tt "
+                             "from, in place of RUNS/steps")
     options = parser.parse_args(argv)
+    steps = options.runs / "steps" if options.steps is None else options.steps
+    stamp = STAMP if options.steps is None else f"{STAMP}, start-up and range steps from a sign-off run"
     work = options.runs / "plots"
     work.mkdir(parents=True, exist_ok=True)
     try:
-        opamp = opamp_figures(options.runs / "steps/spec/model_wide/tt/command.log")
+        opamp = opamp_figures(steps / "spec/model_wide/tt/command.log")
         plot_response(options.runs / "response", work, opamp, options.out / "response.png")
         plot_thd(options.runs / "thd", work, opamp, options.out / "thd.png")
-        plot_steps(options.runs / "steps", options.out / "steps.png")
+        plot_steps(steps, options.out / "steps.png", stamp)
     except (PlotError, measure.MeasureError, model_bench.BenchError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

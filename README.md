@@ -29,34 +29,37 @@ four.
 Results
 -------
 
-The figures at every corner are in `doc/datasheet.rst`. They were read from
-the bench run folders of the `.ci/run` of commit bd750c8 on 2026-12-23, on a
-clean clone with an empty HOME, before that run had ended. With `ctrl` in
-every whole-filter bench, a time point of the filter costs about 3.4 times
-as much as before, and that run did not reach its verdict within the
-session that started it, so no SIGNOFF line stands for it. Every row read
-from it is met, including gain, THD, phase margins, DC gain and power in
-both ranges, the model's attenuation, cutoff and ripple, and the logic's
-bench, reset test and flow. The last `.ci/run` with a verdict is that of
-commit 60a0dca (SIGNOFF OPEN for `signoff/ladder.toml`, SIGNOFF PASS for
-`signoff/ota.toml`), before the model, the logic and the new capacitor
-counts.
+The figures at every corner are in `doc/datasheet.rst`. They come from the
+`.ci/run` of commit d46cfde on 2026-12-23, on a clean clone with an empty
+HOME, which took 6,531 s on 8 cores. It ended SIGNOFF PASS for
+`signoff/ota.toml` and SIGNOFF FAIL for `signoff/ladder.toml` on three rows
+that now stand in `signoff/pending`: `thd_mismatch` (-48.6 dB at the fifth
+of five mismatch samples, against -50 dB) and `ctrl_ready_count` and
+`ctrl_ready_after_settling`, whose counts at ff_hot and in the narrow range
+come from a transistor simulation of the kit flip-flops that loses and
+gains clock edges. Every other row is met, and the noise row stands open
+as before.
 
 | Row | Figure | Limit | tt | Worst | Unit |
 |---|---|---|---|---|---|
 | gain_wide | pass_wide.gain_db | -1 to 1 | -0.30 | -0.31 (ff_hot) | dB |
 | gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.31 | -0.31 (ff_hot) | dB |
-| thd_wide | pass_wide.thd_db | at most -50 | -84.4 | -81.1 (ss_cold) | dB |
+| thd_wide | pass_wide.thd_db | at most -50 | -84.1 | -80.8 (ss_cold) | dB |
 | atten_wide | model_wide.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
 | atten_narrow | model_narrow.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
 | pm_wide | loop_wide.pm_deg, -40 to 85 C | at least 55 | 85.1 | 82.3 (ss_cold) | deg |
-| pm_narrow | loop_narrow.pm_deg, -40 to 85 C | at least 55 | 68.6 | 64.7 (ss_cold, -40 C) | deg |
+| pm_narrow | loop_narrow.pm_deg, -40 to 85 C | at least 55 | 68.6 | 64.7 (ss_cold) | deg |
 | dc_gain | opamp.dc_gain_db, -40 to 85 C | at least 60 | 67.0 | 65.7 (ff_hot, 85 C) | dB |
-| power_wide | pass_wide.power_uw | at most 180 | 126.8 | | uW |
+| power_wide | pass_wide.power_uw | at most 180 | 126.9 | | uW |
 | power_narrow | pass_narrow.power_uw | at most 50 | 40.5 | | uW |
+| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -48.6 (missed) | | dB |
+| agreement | agree.gain_error_db, model against transistors | at most 0.3 | 0.009 | 0.015 (ff_hot) | dB |
+| function | stop.atten_db, both ranges | at least 30 | 43.7 | 43.6 (ss_cold) | dB |
+| startup | startup.settle_cycles, both ranges | at most 128 | 8 | 23 (ss_cold) | cycles |
+| range_cm | range_step.cm_error_mv | at most 10 | 0.65 | 2.69 (ss_cold) | mV |
 | noise_wide | make noise, estimate | at most 250 | 218.2 | | uVrms |
 | dr_wide | model_wide.dr_db, model, stretch | at least 66 | 75.3 | 75.2 (ss_cold) | dB |
-| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 126.8 (missed) | | uW |
+| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 126.9 (missed) | | uW |
 
 The noise figure is an estimate from .noise of one op-amp, read from its
 schematic, plus sampled kT/C, and not a simulation of the switched filter.
