@@ -297,10 +297,23 @@ times as long between edges, and not within 200 cycles in either range at
 ff_hot. In ``ctrl`` alone at ff_hot, ``ready`` rose after 103 cycles at
 ``trtol=2`` and after 116 at ``trtol=1``, against 127 in the same bench at
 tt, and a lone dfrtp_1 toggling through one inverter at ff_hot toggled on
-every clock edge twice at the default tolerance and right at ``trtol=1``.
+every clock edge twice at the default tolerance, and once, as it should,
+at ``trtol=1`` and with the time step held under 20 ps.
 The logic benches count 128 and 64 on the RTL and on the gate netlist, so
 the rows ``ctrl_ready_count`` and ``ctrl_ready_after_settling`` stand open
 on the simulation of the kit flip-flops. A tighter tolerance costs more
 than CI can carry (``startup`` took 41 to 45 minutes a corner at
 ``trtol=2``); the next step is a ``ctrl`` with fewer flip-flops and cells,
 so that a tighter tolerance costs less.
+
+The same run failed ``thd_mismatch``: the fifth of five mismatch samples
+of ``pass_wide`` gave -48.6 dB and drew 59.9 uW against 126.9 uW at
+nominal, and the second -57.2 dB at 98.9 uW. A rerun of the fifth sample
+with the run's own ngspice settings and the synchronised range saved drew
+59.9 uW again, and ``range_sync`` flipped between its levels through the
+whole record while the range pin stayed high, so the bias swapped between
+the wide and the narrow currents. A rerun without the sign-off's
+compatibility setting kept ``range_sync`` high and gave -83.1 dB at
+123.5 uW. The flips come from the simulation of the kit flip-flops at the
+default tolerance, not from the filter, and ``thd_mismatch`` stands open
+with the two ready rows.

@@ -145,7 +145,7 @@ def plot_steps(runs, target, stamp):
         bottom.plot(steps.time * 1e6, 1e3 * steps.column(name), label=name, linewidth=0.8)
     top.plot(startup.time * 1e6, 50 * startup.column("flag"), label="ready x 50 mV/V", linewidth=0.8)
     bottom.plot(steps.time * 1e6, 50 * steps.column("flag"), label="ready x 50 mV/V", linewidth=0.8)
-    top.set_title("Output common mode against vcmo after the supply ramp, wide range, tt")
+    top.set_title("Output common mode after the supply ramp, wide range, tt")
     bottom.set_title("Across range steps at 1000, 1600, 1750 and 2350 us, tt")
     for axis in (top, bottom):
         axis.set_ylim(-20, 100)
@@ -169,7 +169,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     steps = options.runs / "steps" if options.steps is None else options.steps
     stamp = STAMP if options.steps is None else f"{STAMP}, start-up and range steps from a sign-off run"
-    work = options.runs / "plots"
+    work = (options.runs / "plots").resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
         opamp = opamp_figures(steps / "spec/model_wide/tt/command.log")

@@ -34,10 +34,12 @@ The figures at every corner are in `doc/datasheet.rst`. They come from the
 HOME, which took 6,531 s on 8 cores. It ended SIGNOFF PASS for
 `signoff/ota.toml` and SIGNOFF FAIL for `signoff/ladder.toml` on three rows
 that now stand in `signoff/pending`: `thd_mismatch` (-48.6 dB at the fifth
-of five mismatch samples, against -50 dB) and `ctrl_ready_count` and
-`ctrl_ready_after_settling`, whose counts at ff_hot and in the narrow range
-come from a transistor simulation of the kit flip-flops that loses and
-gains clock edges. Every other row is met, and the noise row stands open
+of five mismatch samples, against -50 dB), `ctrl_ready_count` and
+`ctrl_ready_after_settling`. All three come from the transistor simulation
+of `ctrl`'s kit flip-flops, which loses and gains clock edges: in the fifth
+sample the synchronised range flipped on its own and swapped the bias
+currents, and at ff_hot and in the narrow range `ready` rose early, late or
+not at all. Every other row is met, and the noise row stands open
 as before.
 
 | Row | Figure | Limit | tt | Worst | Unit |
@@ -175,6 +177,7 @@ Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts in
 | `make klayout-lvs` | compares that layout with `cells/ota.spice` in the kit's KLayout LVS deck, and fails on any mismatch |
 | `make noise` | the noise estimate at typical, which fails above 250 uVrms |
 | `make layout-png` | remakes `doc/ota_layout.png` |
+| `make plots` | remakes the datasheet curves `doc/response.png`, `doc/thd.png` and `doc/steps.png` from its own tone runs at typical; `PLOT_STEPS=build/signoff/ladder` takes the start-up and range-step records of the last `make signoff` instead of running them again |
 | `make test` | installs the Python packages, runs pytest, prints the pending list, draws the op-amp, runs the KLayout LVS and the noise estimate, synthesises ctrl, then `signoff run` on `signoff/ladder.toml` and `signoff/ota.toml` |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone.
