@@ -313,7 +313,7 @@ with the run's own ngspice settings and the synchronised range saved drew
 59.9 uW again, and ``range_sync`` flipped between its levels through the
 whole record while the range pin stayed high, so the bias swapped between
 the wide and the narrow currents. A rerun without the sign-off's
-compatibility setting kept ``range_sync`` high and gave -83.1 dB at
+``.spiceinit`` (its compatibility mode among others) kept ``range_sync`` high and gave -83.1 dB at
 123.5 uW. The flips come from the simulation of the kit flip-flops at the
 default tolerance, not from the filter, and ``thd_mismatch`` stands open
 with the two ready rows.
