@@ -34,10 +34,11 @@ cloadn outn 0 2p
 * KLU instead of the default sparse solver: the same power to 0.01 uW at about
 * three quarters of the time (25-cycle pass_wide at tt with ctrl, 2026-12-23)
 .option klu
-* ctrl's kit flip-flops keep their count in ngspice only at a tighter truncation-error
-* tolerance: at the default of 7 and at 3 a 290-cycle run of ctrl alone gained
-* edges, at 2 and at 1 ready rose on the 128th edge and 64 edges after a change
-* (Design failures, Kit flip-flops in the analog transient)
+* a tighter truncation-error tolerance for ctrl's kit flip-flops: in a 290-cycle run of
+* ctrl alone at tt, the default of 7 and 3 gained edges, and 2 and 1 counted right;
+* in the filter at 2 the count is right in the wide range at tt and ss_cold only, and
+* the row ctrl_ready_count judges it (Design failures, Kit flip-flops in the analog
+* transient)
 .option trtol=2
 
 .control

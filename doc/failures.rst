@@ -285,9 +285,10 @@ a 25-cycle ``pass_wide`` run at tt from 79 s to 58 s with the same power to
 0.01 uW. So every whole-filter deck uses KLU, ``startup``, whose figures
 depend on the count, runs at ``trtol=2``, and the own row
 ``ctrl_ready_count`` fails if ``ready`` rises on any edge but the 128th
-after the ramp. The other whole-filter benches keep the default tolerance:
-their range stays fixed or, in ``range_step``, its bias errors show a range
-that moves on its own.
+after the ramp. The other whole-filter benches keep the default tolerance,
+on the reasoning that their range pin stays fixed and that a range moving
+on its own would show in their figures; the mismatch samples below showed
+that it can move.
 
 The ``.ci/run`` of commit d46cfde showed that ``trtol=2`` is not enough in
 the filter either. ``ready`` rose on the 128th edge after the ramp in the
