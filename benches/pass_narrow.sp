@@ -1,6 +1,7 @@
 passband tone, narrow range: gain at 0.25 fc, supply power
 .include cells/ladder.spice
 .include build/ctrl/ctrl.spice
+.include benches/edge_points.inc
 
 .param fs=160k
 .param period={1/fs}
@@ -12,11 +13,12 @@ vdd vdd 0 {vdd}
 iref vdd ibias 1u
 vclk clkx 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
 rclk clkx clk 50
+xedges edge_points clock_period={period}
 vrange rangex 0 0
 rrange rangex range 50
 
-* reset released after two clock periods
-vrst rstx 0 pwl(0 0 {2*period} 0 {2*period+2n} {vdd})
+* reset released a quarter period after an edge, so that the first edge to see it is known
+vrst rstx 0 pwl(0 0 {2.25*period} 0 {2.25*period+2n} {vdd})
 rrst rstx rst_n 50
 
 * 1 vpp differential at the output, from 1 kohm differential
@@ -37,7 +39,7 @@ cloadn outn 0 2p
 .option klu
 
 .control
-save v(outp) v(outn) v(vdd) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd) v(ready) v(xdut.range_sync)
 run
 
 * supply power over the measured record, 160 to 288 cycles
@@ -49,6 +51,19 @@ if pavg <= 0
 end
 let power = pavg*1e6
 echo "power_uw = $&power"
+
+* ctrl in the transistor run: clock edges from the reset release to ready, and moves
+* of the synchronised range once the synchroniser has passed the pin
+let half = 0.5*v(vdd)
+let ready_low = v(ready) lt half
+let ready_at = vecmax(ready_low*time)
+let ready_cycles = floor((ready_at - 2.25*6.25e-6)/6.25e-6) + 1
+echo "ready_cycles = $&ready_cycles"
+let sync_high = v(xdut.range_sync) gt half
+let last = length(time) - 1
+let settled = time[1,last] gt 10*6.25e-6
+let range_moves = floor(mean(abs(sync_high[1,last] - sync_high[0,last-1])*settled)*last + 0.5)
+echo "range_moves = $&range_moves"
 
 let points = length(time)
 let per_cycle = points/288

@@ -1,12 +1,12 @@
 range switch with the input at zero: range up, clock up, clock down, range down
 .include cells/ladder.spice
 .include build/ctrl/ctrl.spice
+.include benches/edge_points.inc
 
 .param slow=6.25u
 .param fast=1.5625u
 
-* step times; each clock change is made at a rising edge of both clocks,
-* with the select moved while both are low
+* step times; each clock change is made at a rising edge
 .param t1=1000u
 .param t2=1600u
 .param t3=1750u
@@ -18,11 +18,15 @@ iref vdd ibias 1u
 
 * narrow to wide: raise range, then speed the clock up
 * wide to narrow: slow the clock down, then lower range
-vslow slowx 0 pulse(0 1 0 2n 2n {slow/2-2n} {slow})
-vfast fastx 0 pulse(0 1 0 2n 2n {fast/2-2n} {fast})
-vsel sel 0 pwl(0 0 {t2-fast/4} 0 {t2-fast/4+1n} 1 {t3-fast/4} 1 {t3-fast/4+1n} 0)
-bclk clkx 0 v = {vdd}*(v(sel)*v(fastx) + (1 - v(sel))*v(slowx))
+* each clock runs only while it is in force, so that its edges alone set breakpoints
+vslow1 slow1 0 pulse(0 1 0 2n 2n {slow/2-2n} {slow} {t2/slow})
+vfast fast1 0 pulse(0 1 {t2} 2n 2n {fast/2-2n} {fast} {(t3-t2)/fast})
+vslow2 slow2 0 pulse(0 1 {t3} 2n 2n {slow/2-2n} {slow})
+bclk clkx 0 v = {vdd}*(v(slow1) + v(fast1) + v(slow2))
 rclk clkx clk 50
+xedges1 edge_points clock_period={slow} count={t2/slow}
+xedges2 edge_points start={t2} clock_period={fast} count={(t3-t2)/fast}
+xedges3 edge_points start={t3} clock_period={slow}
 vrange rangex 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t4} {vdd} {t4+2n} 0)
 rrange rangex range 50
 
@@ -45,7 +49,7 @@ cloadn outn 0 2p
 .option klu
 
 .control
-save v(outp) v(outn) v(ready) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
+save v(outp) v(outn) v(vdd) v(ready) v(xdut.range_sync) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)
 tran 125n 2950u
 
 let cm1 = 0.5*(v(xdut.u1p) + v(xdut.u1n)) - v(xdut.vcmo)
@@ -96,6 +100,21 @@ foreach step 0 1 2 3
     echo "bias_error_mv = $&error"
   end
 end
+
+* ctrl: clock edges from each change of the synchronised range to the rise of ready
+let half = 0.5*v(vdd)
+let ready_low = v(ready) lt half
+let sync_low = v(xdut.range_sync) lt half
+let up = (time ge 1000e-6)*(time lt 1600e-6)
+let down = time ge 2350e-6
+let sync_up_at = vecmax(sync_low*up*time)
+let ready_up_at = vecmax(ready_low*up*time)
+let sync_down_at = vecmax((1 - sync_low)*down*time)
+let ready_down_at = vecmax(ready_low*down*time)
+let ready_after_change = floor((ready_up_at - sync_up_at)/6.25e-6 + 0.5)
+echo "ready_after_change = $&ready_after_change"
+let ready_after_change = floor((ready_down_at - sync_down_at)/6.25e-6 + 0.5)
+echo "ready_after_change = $&ready_after_change"
 
 let points = length(time)
 let cycles = 544

@@ -1,6 +1,7 @@
 supply ramp with the clock running, wide then narrow range
 .include cells/ladder.spice
 .include build/ctrl/ctrl.spice
+.include benches/edge_points.inc
 
 .param fs=640k
 .param wide=1
@@ -13,6 +14,7 @@ iref vdd ibias pwl(0 0 {ramp} 1u)
 vphase phase 0 pulse(0 1 0 2n 2n {period/2-2n} {period})
 bclk clkx 0 v = v(vdd)*v(phase)
 rclk clkx clk 50
+xedges edge_points clock_period={period}
 brange rangex 0 v = {wide}*v(vdd)
 rrange rangex range 50
 
@@ -34,12 +36,6 @@ cloadn outn 0 2p
 * KLU instead of the default sparse solver: the same power to 0.01 uW at about
 * three quarters of the time (25-cycle pass_wide at tt with ctrl, 2026-12-23)
 .option klu
-* a tighter truncation-error tolerance for ctrl's kit flip-flops: in a 290-cycle run of
-* ctrl alone at tt, the default of 7 and 3 gained edges, and 2 and 1 counted right;
-* in the filter at 2 the count is right in the wide range at tt and ss_cold only, and
-* the row ctrl_ready_count judges it (Design failures, Kit flip-flops in the analog
-* transient)
-.option trtol=2
 
 .control
 save v(outp) v(outn) v(ready) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmo) v(xdut.ib1) v(xdut.ib2) v(xdut.ib3) v(xdut.xo1.vbp2) v(xdut.xo2.vbp2) v(xdut.xo3.vbp2)

@@ -1,6 +1,7 @@
 stopband tone at 2.2 fc, wide then narrow range
 .include cells/ladder.spice
 .include build/ctrl/ctrl.spice
+.include benches/edge_points.inc
 
 .param fs=640k
 .param wide=1
@@ -12,11 +13,12 @@ vdd vdd 0 {vdd}
 iref vdd ibias 1u
 vclk clkx 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
 rclk clkx clk 50
+xedges edge_points clock_period={period}
 vrange rangex 0 {wide*vdd}
 rrange rangex range 50
 
-* reset released after two clock periods
-vrst rstx 0 pwl(0 0 {2*period} 0 {2*period+2n} {vdd})
+* reset released a quarter period after an edge, so that the first edge to see it is known
+vrst rstx 0 pwl(0 0 {2.25*period} 0 {2.25*period+2n} {vdd})
 rrst rstx rst_n 50
 
 vinp sp 0 sin(0.9 {amplitude} {tone})
@@ -34,7 +36,7 @@ cloadn outn 0 2p
 .option klu
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) v(ready) v(xdut.range_sync)
 set wr_singlescale
 set wr_vecnames
 
@@ -42,6 +44,18 @@ set wr_vecnames
 tran 31.25n 500u
 let points = length(time)
 echo "time_points = $&points"
+* ctrl in the transistor run: clock edges from the reset release to ready, and moves
+* of the synchronised range once the synchroniser has passed the pin
+let half = 0.5*v(vdd)
+let ready_low = v(ready) lt half
+let ready_at = vecmax(ready_low*time)
+let ready_cycles = floor((ready_at - 2.25*1.5625e-6)/1.5625e-6) + 1
+echo "ready_cycles = $&ready_cycles"
+let sync_high = v(xdut.range_sync) gt half
+let last = length(time) - 1
+let settled = time[1,last] gt 10*1.5625e-6
+let range_moves = floor(mean(abs(sync_high[1,last] - sync_high[0,last-1])*settled)*last + 0.5)
+echo "range_moves = $&range_moves"
 wrdata wide.txt v(outp) v(outn)
 
 alterparam fs=160k
@@ -50,6 +64,16 @@ reset
 tran 125n 2m
 let points = length(time)
 echo "time_points = $&points"
+let half = 0.5*v(vdd)
+let ready_low = v(ready) lt half
+let ready_at = vecmax(ready_low*time)
+let ready_cycles = floor((ready_at - 2.25*6.25e-6)/6.25e-6) + 1
+echo "ready_cycles = $&ready_cycles"
+let sync_high = v(xdut.range_sync) gt half
+let last = length(time) - 1
+let settled = time[1,last] gt 10*6.25e-6
+let range_moves = floor(mean(abs(sync_high[1,last] - sync_high[0,last-1])*settled)*last + 0.5)
+echo "range_moves = $&range_moves"
 wrdata narrow.txt v(outp) v(outn)
 .endc
 .end

@@ -249,7 +249,12 @@ names the bench, row or test that covers the case.
        the kit's flip-flops alone lose clock edges at ngspice's default
        truncation-error tolerance.
      - None for the cost: the logic stays in every whole-filter bench, as
-       the specification asks, and CI takes about an hour. A tighter
-       ``trtol`` doubles the time points (278 a cycle), so the benches keep
-       the default and ``startup`` checks the ready cycle in the filter.
-     - ``.ci/run`` prints its wall time; ``startup`` prints ``ready_cycles``.
+       the specification asks, and CI takes more than an hour. A tighter
+       ``trtol`` doubles the time points (278 a cycle) and still miscounts
+       at ff_hot, so every whole-filter bench keeps the default and adds
+       breakpoints 1, 1.5, 2.5 and 3 ns after each clock edge
+       (``benches/edge_points.inc``), where the flip-flops switch.
+     - ``.ci/run`` prints its wall time; ``startup``, ``pass_wide``,
+       ``pass_narrow`` and ``stop`` print ``ready_cycles``, the last three
+       also ``range_moves``, and ``range_step`` prints
+       ``ready_after_change``, each with its own row.

@@ -316,5 +316,36 @@ whole record while the range pin stayed high, so the bias swapped between
 the wide and the narrow currents. A rerun without the sign-off's
 ``.spiceinit`` (its compatibility mode among others) kept ``range_sync`` high and gave -83.1 dB at
 123.5 uW. The flips come from the simulation of the kit flip-flops at the
-default tolerance, not from the filter, and ``thd_mismatch`` stands open
-with the two ready rows.
+default tolerance, not from the filter.
+
+The cause is the length of the step, not the tolerance. A run of ``ctrl``
+alone with the step held at 20 ps showed the clock buffer and the latches
+switching 1.1 to 1.9 ns after the start of a clock edge at ff_hot and 1.5
+to 2.9 ns after it at ss_cold, while ngspice, whose only corners on the edge
+were the clock source's at 0 and 2 ns, crossed that time in steps of 0.5 to
+1.4 ns. A lone toggling dfrtp_1 at ff_hot counted right with the step held
+under 200 ps. Every whole-filter bench now carries two pulse sources,
+connected to nothing, whose corners lie 1, 1.5, 2.5 and 3 ns after the start
+of each clock edge (``benches/edge_points.inc``); ngspice shortens its step
+after each corner. In the 290-cycle bench of ``ctrl`` alone at the default
+tolerance, ``ready`` then rose on the 128th edge after reset and on the
+64th after the change at tt, ss_cold and ff_hot, at 1.5 times the time
+points. Corners 1, 1.5 and 2.5 ns after the edge also counted right, while
+corners 0.5 and 0.6 ns after it counted 136 at tt. In a 25-cycle
+``pass_wide`` run at tt the corners raised the time points from 120 to 153
+a cycle with the same power to 0.03 uW. ``startup`` is back at the default
+tolerance, and ``range_step`` runs each clock only while it is in force, so
+that the idle clock sets no corners, which takes it from 178 to 151 points
+a cycle. With these changes, ``signoff sim`` runs of 2026-12-24 gave
+``ready`` on the 128th edge after the ramp in both ranges of ``startup`` at
+ff_hot, ``ready`` 64 edges after each range change in ``range_step`` at tt,
+and a steady synchronised range through the nominal run and the five
+mismatch samples of ``pass_wide``, whose THD lay between -85.6 and
+-90.4 dB at 125.5 to 133.0 uW. The pass, stop and range-step benches now
+print the ready count and the moves of the synchronised range, and own
+rows hold them to 128 edges, 64 edges and no moves.
+
+The same runs showed a race in the benches: ``rst_n`` rose with a clock
+edge, so the first edge to see it differed between runs and ``ready`` came
+127 or 128 edges after that edge. The pass and stop benches now release
+``rst_n`` a quarter period after an edge.
