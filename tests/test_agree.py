@@ -11,10 +11,9 @@ import agree  # noqa: E402
 
 @pytest.mark.parametrize("range_name", ["wide", "narrow"])
 def test_filter_deck_takes_the_corner_and_absolute_includes(monkeypatch, tmp_path, range_name):
-    for name in ("cells/ladder.spice", "build/ctrl/ctrl.spice"):
+    for name in ("cells/ladder.spice", "build/ctrl/ctrl.spice", "benches/edge_points.inc"):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text("* cells\n")
-    (tmp_path / "benches").mkdir()
     deck = (ROOT / agree.DECKS[range_name]).read_text()
     (tmp_path / agree.DECKS[range_name]).write_text(deck)
     monkeypatch.setattr(agree, "ROOT", tmp_path)
@@ -22,7 +21,8 @@ def test_filter_deck_takes_the_corner_and_absolute_includes(monkeypatch, tmp_pat
     assert lines[0] == deck.split("\n")[0]
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     includes = [line.split()[1] for line in lines if line.startswith(".include")][2:]
-    assert includes == [str(tmp_path / "cells/ladder.spice"), str(tmp_path / "build/ctrl/ctrl.spice")]
+    assert includes == [str(tmp_path / "cells/ladder.spice"), str(tmp_path / "build/ctrl/ctrl.spice"),
+                        str(tmp_path / "benches/edge_points.inc")]
 
 
 def test_filter_deck_refuses_a_missing_include(monkeypatch, tmp_path):
