@@ -343,7 +343,10 @@ and a steady synchronised range through the nominal run and the five
 mismatch samples of ``pass_wide``, whose THD lay between -85.6 and
 -90.4 dB at 125.5 to 133.0 uW. The pass, stop and range-step benches now
 print the ready count and the moves of the synchronised range, and own
-rows hold them to 128 edges, 64 edges and no moves.
+rows hold them to 128 edges, 64 edges and no moves. The ``.ci/run`` of
+commit 8250ced met all of them at every corner, with ``ready`` 105 to 122
+cycles after common mode and bias had settled in ``startup`` and
+``thd_mismatch`` at -85.4 dB in its worst sample.
 
 The same runs showed a race in the benches: ``rst_n`` rose with a clock
 edge, so the first edge to see it differed between runs and ``ready`` came

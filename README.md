@@ -30,38 +30,36 @@ Results
 -------
 
 The figures at every corner are in `doc/datasheet.rst`. They come from the
-`.ci/run` of commit d46cfde on 2026-12-23, on a clean clone with an empty
-HOME, which took 6,531 s on 8 cores. It ended SIGNOFF PASS for
-`signoff/ota.toml` and SIGNOFF FAIL for `signoff/ladder.toml` on three rows
-that now stand in `signoff/pending`: `thd_mismatch` (-48.6 dB at the fifth
-of five mismatch samples, against -50 dB), `ctrl_ready_count` and
-`ctrl_ready_after_settling`. All three come from the transistor simulation
-of `ctrl`'s kit flip-flops, which loses and gains clock edges: in the fifth
-sample the synchronised range flipped on its own and swapped the bias
-currents, and at ff_hot and in the narrow range `ready` rose early, late or
-not at all. Every other row is met, and the noise row stands open
-as before.
+`.ci/run` of commit 8250ced on 2026-12-24, on a clean clone with an empty
+HOME, which took 6,149 s on 8 cores. It ended SIGNOFF PASS for
+`signoff/ota.toml` and SIGNOFF OPEN for `signoff/ladder.toml`, whose only
+open row is the noise row. The stretch power row is missed. `ready` rose on
+the 128th clock edge after reset and the 64th after each range change at
+every corner. Every whole-filter bench carries time-point corners after
+each clock edge, without which ngspice's simulation of `ctrl`'s kit
+flip-flops loses and gains edges (see `doc/failures.rst`).
 
 | Row | Figure | Limit | tt | Worst | Unit |
 |---|---|---|---|---|---|
 | gain_wide | pass_wide.gain_db | -1 to 1 | -0.30 | -0.31 (ff_hot) | dB |
 | gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.31 | -0.31 (ff_hot) | dB |
-| thd_wide | pass_wide.thd_db | at most -50 | -84.1 | -80.8 (ss_cold) | dB |
+| thd_wide | pass_wide.thd_db | at most -50 | -89.3 | -83.8 (ss_cold) | dB |
 | atten_wide | model_wide.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
 | atten_narrow | model_narrow.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
 | pm_wide | loop_wide.pm_deg, -40 to 85 C | at least 55 | 85.1 | 82.3 (ss_cold) | deg |
 | pm_narrow | loop_narrow.pm_deg, -40 to 85 C | at least 55 | 68.6 | 64.7 (ss_cold) | deg |
 | dc_gain | opamp.dc_gain_db, -40 to 85 C | at least 60 | 67.0 | 65.7 (ff_hot, 85 C) | dB |
-| power_wide | pass_wide.power_uw | at most 180 | 126.9 | | uW |
+| power_wide | pass_wide.power_uw | at most 180 | 126.6 | | uW |
 | power_narrow | pass_narrow.power_uw | at most 50 | 40.5 | | uW |
-| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -48.6 (missed) | | dB |
-| agreement | agree.gain_error_db, model against transistors | at most 0.3 | 0.009 | 0.015 (ff_hot) | dB |
+| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -85.4 | | dB |
+| agreement | agree.gain_error_db, model against transistors | at most 0.3 | 0.011 | 0.016 (ff_hot) | dB |
 | function | stop.atten_db, both ranges | at least 30 | 43.7 | 43.6 (ss_cold) | dB |
 | startup | startup.settle_cycles, both ranges | at most 128 | 8 | 23 (ss_cold) | cycles |
-| range_cm | range_step.cm_error_mv | at most 10 | 0.65 | 2.69 (ss_cold) | mV |
+| ctrl_ready_after_settling | startup.ready_margin_cycles, both ranges | at least 0 | 120 | 105 (ss_cold) | cycles |
+| range_cm | range_step.cm_error_mv | at most 10 | 0.56 | 2.69 (ss_cold) | mV |
 | noise_wide | make noise, estimate | at most 250 | 218.2 | | uVrms |
 | dr_wide | model_wide.dr_db, model, stretch | at least 66 | 75.3 | 75.2 (ss_cold) | dB |
-| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 126.9 (missed) | | uW |
+| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 126.6 (missed) | | uW |
 
 The noise figure is an estimate from .noise of one op-amp, read from its
 schematic, plus sampled kT/C, and not a simulation of the switched filter.
