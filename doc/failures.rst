@@ -301,11 +301,10 @@ tt, and a lone dfrtp_1 toggling through one inverter at ff_hot toggled on
 every clock edge twice at the default tolerance, and once, as it should,
 at ``trtol=1`` and with the time step held under 20 ps.
 The logic benches count 128 and 64 on the RTL and on the gate netlist, so
-the rows ``ctrl_ready_count`` and ``ctrl_ready_after_settling`` stand open
-on the simulation of the kit flip-flops. A tighter tolerance costs more
-than CI can carry (``startup`` took 41 to 45 minutes a corner at
-``trtol=2``); the next step is a ``ctrl`` with fewer flip-flops and cells,
-so that a tighter tolerance costs less.
+the rows ``ctrl_ready_count`` and ``ctrl_ready_after_settling`` were left
+open on the simulation of the kit flip-flops, and a tighter tolerance cost
+more than CI can carry (``startup`` took 41 to 45 minutes a corner at
+``trtol=2``).
 
 The same run failed ``thd_mismatch``: the fifth of five mismatch samples
 of ``pass_wide`` gave -48.6 dB and drew 59.9 uW against 126.9 uW at
