@@ -33,9 +33,12 @@ The figures at every corner are in `doc/datasheet.rst`. They come from the
 `.ci/run` of commit 8250ced on 2026-12-24, on a clean clone with an empty
 HOME, which took 6,149 s on 8 cores. It ended SIGNOFF PASS for
 `signoff/ota.toml` and SIGNOFF OPEN for `signoff/ladder.toml`, whose only
-open row is the noise row. The stretch power row is missed. `ready` rose on
-the 128th clock edge after reset and the 64th after each range change at
-every corner. Every whole-filter bench carries time-point corners after
+open row is the noise row. The stretch power row is missed. Rows
+marked model come from the real-number model and the noise row is an
+estimate from the op-amp schematic. The others are transistor runs with
+the op-amps extracted from their layout and `ctrl` as extracted kit cells.
+`ready` rose on the 128th clock edge after reset and the 64th after each
+range change at every corner. Every whole-filter bench carries time-point corners after
 each clock edge, without which ngspice's simulation of `ctrl`'s kit
 flip-flops loses and gains edges (see `doc/failures.rst`).
 
