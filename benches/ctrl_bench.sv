@@ -177,6 +177,18 @@ module ctrl_bench;
         if (level) fast = 1'b1;
     endtask
 
+    // the request is set just after edge number - 2, so range moves on edge number
+    task automatic request_at(input int number, input logic level);
+        while (edge_number < number - SYNC_EDGES) begin
+            @(posedge clk);
+            #READ_DELAY;
+        end
+        range_request = level;
+        wait (range === level);
+        if (level) fast = 1'b1;
+        check(change_edge == number, $sformatf("range moved on edge %0d, aimed at %0d", change_edge, number));
+    endtask
+
     initial begin
         $display("ctrl_bench: rtl/ctrl.sv with model/ladder_model.sv, %0.1f V DC in", VIN);
 
@@ -274,6 +286,42 @@ module ctrl_bench;
         release_reset();
         expect_rise(STARTUP_EDGES, 0, "reset during the start-up count");
         hold_and_compare("reset during the start-up count");
+
+        // reset held and released at the wide clock with the request high
+        request(1'b1);
+        expect_rise(CHANGE_EDGES, change_edge, "change to wide before a wide-clock reset");
+        after_edge();
+        rst_n = 1'b0;
+        edges(8);
+        #READ_DELAY;
+        check(range === 1'b0 && ready === 1'b0, "range or ready high in reset at the wide clock");
+        release_reset();
+        wait (range === 1'b1);
+        check(edge_number == RELEASE_EDGES + SYNC_EDGES,
+              $sformatf("range rose on edge %0d after a wide-clock reset", edge_number));
+        expect_rise(STARTUP_EDGES, 0, "reset released at the wide clock, request high");
+        hold_and_compare("reset released at the wide clock");
+
+        // a change on each of the last edges of the start-up count
+        for (int number = STARTUP_EDGES - 2; number <= STARTUP_EDGES + 1; number++) begin
+            assert_reset();
+            range_request = 1'b0;
+            release_reset();
+            request_at(number, 1'b1);
+            expect_rise(CHANGE_EDGES, number, $sformatf("change at edge %0d of the start-up count", number));
+        end
+        hold_and_compare("change at the end of the start-up count");
+
+        // two changes closer than 30 edges, then back to back
+        request(1'b0);
+        edges(10);
+        request(1'b1);
+        check(edge_number - change_edge < 30, "second change came too late to test");
+        expect_rise(CHANGE_EDGES, change_edge, "two changes 13 edges apart");
+        request(1'b0);
+        request(1'b1);
+        expect_rise(CHANGE_EDGES, change_edge, "two changes 3 edges apart");
+        hold_and_compare("two close changes");
 
         edges(4);
         $display("checks = %0d", checks);

@@ -148,8 +148,8 @@ Ports
 | `clk` | input | 640 kHz wide, 160 kHz narrow, 1.8 V CMOS |
 | `range` | input | 1 selects wide, 0 narrow |
 | `ibias` | input | 1 uA sourced into the pin |
-| `rst_n` | input | active-low reset of `ctrl`, 1.8 V CMOS |
-| `ready` | output | high once common mode and bias have had 128 clocks after reset or 64 after a range change |
+| `rst_n` | input | active-low reset of `ctrl`, 1.8 V CMOS; the synchronised range is narrow while it is low, whatever the clock |
+| `ready` | output | high once common mode and bias have had 128 clocks after reset or 64 after a range change; nothing is promised until it rises |
 
 A range switch changes both RANGE and the clock. Going from narrow to wide,
 RANGE must rise before the clock speeds up. Going from wide to narrow, the
