@@ -289,8 +289,7 @@ def noise_vrms(header, netlist, folder, counts, kelvin, vdd):
         frequency, density, gbw = noise_estimate.run_opamp(header, netlist, folder, vdd)
     except noise_estimate.EstimateError as error:
         raise BenchError(f"noise deck: {error}") from None
-    ktc = sum(noise_estimate.ktc_parts(caps, kelvin).values())
-    opamp = sum(part["folded"] for part in noise_estimate.opamp_parts(caps, frequency, density, gbw).values())
+    _, _, ktc, opamp = noise_estimate.output_powers(caps, kelvin, frequency, density, gbw)
     if not (math.isfinite(ktc) and math.isfinite(opamp) and ktc > 0 and opamp > 0):
         raise BenchError("a noise part came out zero or not finite")
     return math.sqrt(ktc), math.sqrt(opamp), gbw
@@ -362,8 +361,9 @@ def bench(range_name):
         lines += [
             f"# model: 1 % THD at {output:.4f} V differential amplitude ({output / math.sqrt(2):.4f} Vrms) "
             f"of a 0.25 fc tone, {len(sweep)} amplitudes {AMPLITUDE_STEP_DB:g} dB apart",
-            f"# estimate: in-band noise {noise * 1e6:.1f} uVrms (kT/C {ktc * 1e6:.1f}, op-amp {opamp_noise * 1e6:.1f}) "
-            f"from model/noise_estimate.py's functions with the .noise of the extracted op-amp in {netlist} "
+            f"# estimate: in-band noise {noise * 1e6:.1f} uVrms (kT/C {ktc * 1e6:.1f}, op-amp {opamp_noise * 1e6:.1f} "
+            "from the summing nodes, hold phases and output sample) from model/noise_estimate.py's output_powers "
+            f"with the .noise of the extracted op-amp in {netlist} "
             f"(GBW {noise_gbw / 1e6:.3f} MHz into 2 pF), not a noise simulation of the switched filter",
         ]
         values["dr_db"] = 20 * math.log10(output / math.sqrt(2) / noise)

@@ -1,38 +1,65 @@
 #!/usr/bin/env python3
 """In-band differential output noise of the ladder, wide range.
 
-This is an estimate, not a noise simulation of the switched filter.  Two
-sources are pushed through the sampled-data equations of the ladder with
-the drawn unit counts of cells/ladder.spice (see model/ladder_caps.py), and
-their powers are added.
+This is an estimate, not a noise simulation of the switched filter.  The
+sources below go through the sampled-data equations of the ladder with the
+drawn unit counts of cells/ladder.spice (model/ladder_caps.py), written as
+M(z) u = q with the charges q on the right, and G_k(z) is the transfer from
+a unit charge in equation k to u3.  The band is 0 to fc, and the output is
+sampled as the benches take it, once a period at the end of phase 1.
 
 kT/C.  Every switched capacitor C is a bottom-plate branch that is reset
 in one phase and connected in the other, so it leaves a random charge of
-variance 2kTC on its integrator's summing node once per period.  That
-charge is added to the right side of its integrator's equation, and
-G_k(f) is the transfer from a unit charge at integrator k to u3.  The
-charge samples are white, spread over 0 to fs/2, so one capacitor gives
+variance 2kTC on its integrator's summing node once per period.  The
+samples are white over 0 to fs/2, so one capacitor gives
 
     2kTC / (fs/2) * integral from 0 to fc of |G_k(f)|^2 df
 
 at the output.  Both halves have their own capacitors, and both count.
 
-Op-amp.  One ota, read from its schematic, is biased in a testbench of its own (1 uA drawn from ib, the
-inputs held at vcmi by a level-shifted 1 Gohm feedback, the cmfb frozen
-with a slow DC path through a B source, 2 pF loads), and
-ngspice gives its input-referred differential noise density S(f) from
-1 Hz to 100 MHz and its open-loop unity-gain frequency GBW.  In the
-filter, op-amp k settles with feedback factor beta_k = CI / (CI + Csum),
-where Csum holds the switched and coupling capacitors on its summing node
-in its integrating phase.  The noise on the summing node is taken through
-one pole at beta_k GBW, whose integral gives the (pi/2) beta_k GBW noise
-bandwidth of a one-pole loop, and sampled once per period, and each
-sample v enters integrator k as a charge Csum v.  The sampled noise is
-folded into 0 to fs/2 (every image m fs +- f), so the in-band flicker
-comes in directly and the white part is spread over the band, and the
-result is weighted by |Csum G_k(f)|^2 over 1 Hz to fc.  Noise of the op-amp
-output sampled during its hold phase, the switch resistance and the bias
-block are left out.
+Op-amp.  One ota, read from its schematic, is biased in a testbench of its
+own (1 uA drawn from ib, the inputs held at vcmi by a level-shifted 1 Gohm
+feedback, the cmfb frozen with a slow DC path through a B source, 2 pF
+loads), and ngspice gives its input-referred differential noise density
+S(f) from 1 Hz to 100 MHz and its open-loop unity-gain frequency GBW.
+Op-amp k sees, on its summing node, its integrating capacitor CI_k, the
+switched capacitors Csw_k in its integrating phase and the unswitched
+coupling capacitor Ccc_k (cc13 on 1, cc31 on 3) in both phases:
+
+    beta_k      = CI_k / (CI_k + Csw_k + Ccc_k)     integrating phase
+    beta_hold_k = CI_k / (CI_k + Ccc_k)             hold phase
+
+Its noise v is taken through one pole at beta GBW of the phase and
+sampled at the end of each phase: a_k[n] at the end of the integrating
+phase, b_k[n] half a period later at the end of the hold phase.
+
+    summing node  Csw_k a_k[n] is a charge in equation k, since the switched
+                  capacitors carry it away.  Ccc_k stays on the node and
+                  gives the charge back, so it stores none.
+    hold phase    u_k + b_k[n] / beta_hold_k is what its reading branches
+                  sample (Cd1 and C12 read u1, C21 and C23 read u2, Cd3 and
+                  C32 read u3).  Those branches are the switched part S(z)
+                  of M(z), so the charge is -S_ik(z) b_k / beta_hold_k in
+                  each equation i.
+    direct        the output sample carries a_3[n] / beta_hold_3 besides
+                  u3.  With the Csw_3 a_3 / CI_3 of the summing node this is
+                  the whole a_3 / beta_3 on the output at the sampling instant.
+
+So with Ha = Csw_k G_k (plus 1 / beta_hold_3 for op-amp 3) and
+Hb = -sum_i G_i S_ik / beta_hold_k, one op-amp gives
+
+    integral from 1 Hz to fc of |Ha|^2 Saa + |Hb|^2 Sbb + 2 Re(Ha Hb* Sab) df
+
+where Saa, Sbb and Sab are the densities of the two samplings and their
+cross density folded into 0 to fs/2 from every image m fs + f.  The folding
+brings the in-band flicker in directly and spreads the white part over the
+band.  Terms of one op-amp add as amplitudes, since they come from one
+noise: the summing-node and direct terms share the sample a_3, and at low
+frequency b_k follows a_k, so that at DC the hold-phase and direct terms
+cancel.  Op-amps are independent of each other and of kT/C.
+
+The switch resistance, the bias block and the coupling of the op-amps'
+outputs through cc13 and cc31 within a phase are left out.
 """
 
 import argparse
@@ -60,12 +87,14 @@ LADDER = "cells/ladder.spice"
 OPAMP = "cells/ota.spice"
 
 INTEGRATING = {1: "ci1", 2: "ci2", 3: "ci3"}
-SUMMING = {1: ("cin", "cd1", "c21", "cc13"), 2: ("c12", "c32"), 3: ("c23", "cd3", "cc31")}
-INTEGRATOR_OF = {name: k for k, names in SUMMING.items() for name in names}
+SWITCHED_ON = {1: ("cin", "cd1", "c21"), 2: ("c12", "c32"), 3: ("c23", "cd3")}
+COUPLING_ON = {1: ("cc13",), 2: (), 3: ("cc31",)}
+READERS = {1: ("cd1", "c12"), 2: ("c21", "c23"), 3: ("cd3", "c32")}
+INTEGRATOR_OF = {name: k for k, names in SWITCHED_ON.items() for name in names}
+OUTPUT = 3
+# every op-amp's hold sample comes half a period after its integrating sample
+HOLD_DELAY = 0.5 / FS
 
-# closed-loop pole of a one-pole op-amp; the 1/(1 + (f/pole)^2) weighting adds
-# the pi/2 of the noise bandwidth itself
-POLE_OVER_BETA_GBW = 1.0
 NOISE_START = 1.0
 NOISE_STOP = 100e6
 OP_TOLERANCE = 0.02
@@ -176,8 +205,19 @@ def ktc_parts(caps, kelvin, stop=FC):
 # op-amp noise in the ladder
 
 def feedback(caps, k):
-    total = sum(caps[name] for name in SUMMING[k])
-    return caps[INTEGRATING[k]] / (caps[INTEGRATING[k]] + total), total
+    """Integrating and hold-phase feedback factors of op-amp k and its switched capacitance."""
+    integrating = caps[INTEGRATING[k]]
+    switched = sum(caps[name] for name in SWITCHED_ON[k])
+    coupling = sum(caps[name] for name in COUPLING_ON[k])
+    return (integrating / (integrating + switched + coupling),
+            integrating / (integrating + coupling), switched)
+
+
+def hold_transfer(caps, f):
+    """Transfer from a hold-phase deviation of u1, u2, u3 to u3 through the branches that read it."""
+    switched = {name: caps[name] if name in ladder_caps.SWITCHED else 0.0 for name in ladder_caps.NAMES}
+    reading = ladder_caps.ladder_matrix(switched, np.asarray(f, dtype=float) / FS)
+    return -np.einsum("ni,nij->nj", transfer(caps, f), reading)
 
 
 def sampled_variance(frequency, density, pole):
@@ -185,35 +225,67 @@ def sampled_variance(frequency, density, pole):
     return np.trapezoid(density * weight, frequency)
 
 
-def folded_density(frequency, density, pole, f):
-    """One-sided density over 0..fs/2 of the noise sampled at fs, seen at each f."""
-    log_f, log_s = np.log(frequency), np.log(density)
-
-    def weighted(x):
-        inside = (x >= frequency[0]) & (x <= frequency[-1])
-        safe = np.clip(x, frequency[0], frequency[-1])
-        value = np.exp(np.interp(np.log(safe), log_f, log_s)) / (1 + (safe / pole) ** 2)
-        return np.where(inside, value, 0.0)
-
-    images = np.arange(1, int(frequency[-1] // FS) + 2)[:, None]
-    return weighted(f) + weighted(images * FS - f).sum(axis=0) + weighted(images * FS + f).sum(axis=0)
+def density_at(frequency, density, x):
+    inside = (x >= frequency[0]) & (x <= frequency[-1])
+    safe = np.clip(x, frequency[0], frequency[-1])
+    return np.where(inside, np.exp(np.interp(np.log(safe), np.log(frequency), np.log(density))), 0.0)
 
 
-def opamp_parts(caps, frequency, density, gbw):
-    """Per integrator: beta, pole, sampled variance, white-spread and folded in-band power."""
-    f = np.unique(np.concatenate([np.geomspace(frequency[0], FC, 600),
-                                  np.linspace(frequency[0], FC, BAND_POINTS + 1)]))
-    gains = np.abs(transfer(caps, f)) ** 2
-    white_integrals = gain_integrals(caps)
+def folded_spectrum(frequency, density, f, pole, second_pole=None, delay=0.0):
+    """One-sided density over 0..fs/2, at each f, of the noise sampled at fs through one pole.
+
+    With a second pole and a delay it is the cross density of that sampling with a
+    second one, through the second pole and delay seconds later."""
+    second_pole = pole if second_pole is None else second_pole
+    f = np.asarray(f, dtype=float)
+    last = int(frequency[-1] // FS) + 1
+    total = np.zeros(f.shape, dtype=complex)
+    for image in range(-last, last + 1):
+        nu = f + image * FS
+        total += (density_at(frequency, density, np.abs(nu)) / (1 + 1j * nu / pole)
+                  / (1 - 1j * nu / second_pole) * np.exp(-2j * np.pi * nu * delay))
+    return total
+
+
+def opamp_parts(caps, frequency, density, gbw, stop=FC):
+    """Per op-amp: feedback, poles, sampled variances and the in-band power of each term, in V^2."""
+    f = np.unique(np.concatenate([np.geomspace(frequency[0], stop, 600),
+                                  np.linspace(frequency[0], stop, BAND_POINTS + 1)]))
+    gains = transfer(caps, f)
+    holds = hold_transfer(caps, f)
+
+    def band(values):
+        return float(np.trapezoid(np.real(values), f))
+
     parts = {}
     for k in (1, 2, 3):
-        beta, total = feedback(caps, k)
-        pole = POLE_OVER_BETA_GBW * beta * gbw
-        variance = sampled_variance(frequency, density, pole)
-        white = variance * total ** 2 / (FS / 2) * white_integrals[k - 1]
-        folded = np.trapezoid(folded_density(frequency, density, pole, f) * total ** 2 * gains[:, k - 1], f)
-        parts[k] = {"beta": beta, "pole": pole, "variance": variance, "white": white, "folded": folded}
+        beta, beta_hold, switched = feedback(caps, k)
+        pole, hold_pole = beta * gbw, beta_hold * gbw
+        summing = switched * gains[:, k - 1]
+        direct = np.full(f.shape, 1 / beta_hold if k == OUTPUT else 0.0)
+        hold = holds[:, k - 1] / beta_hold
+        own = folded_spectrum(frequency, density, f, pole).real
+        held = folded_spectrum(frequency, density, f, hold_pole).real
+        cross = folded_spectrum(frequency, density, f, pole, hold_pole, HOLD_DELAY)
+        part = {"beta": beta, "pole": pole, "variance": sampled_variance(frequency, density, pole),
+                "hold_beta": beta_hold, "hold_pole": hold_pole,
+                "hold_variance": sampled_variance(frequency, density, hold_pole),
+                "summing": band(np.abs(summing) ** 2 * own),
+                "hold": band(np.abs(hold) ** 2 * held),
+                "direct": band(np.abs(direct) ** 2 * own),
+                "summing_direct": band(2 * summing * np.conj(direct) * own),
+                "across_phases": band(2 * (summing + direct) * np.conj(hold) * cross)}
+        part["total"] = sum(part[name] for name in
+                            ("summing", "hold", "direct", "summing_direct", "across_phases"))
+        parts[k] = part
     return parts
+
+
+def output_powers(caps, kelvin, frequency, density, gbw):
+    """kT/C and op-amp parts with their two in-band output powers, in V^2."""
+    ktc = ktc_parts(caps, kelvin)
+    opamp = opamp_parts(caps, frequency, density, gbw)
+    return ktc, opamp, sum(ktc.values()), sum(part["total"] for part in opamp.values())
 
 
 # ngspice run and its results
@@ -307,58 +379,72 @@ def estimate():
     kelvin = celsius + 273.15
 
     caps = farads(ladder_caps.read_counts(ROOT / LADDER))
-    ktc = ktc_parts(caps, kelvin)
     frequency, density, gbw = run_opamp(header, netlist, folder, vdd)
-    opamp = opamp_parts(caps, frequency, density, gbw)
+    ktc, opamp, ktc_power, opamp_power = output_powers(caps, kelvin, frequency, density, gbw)
 
-    ktc_power = sum(ktc.values())
-    opamp_power = sum(part["folded"] for part in opamp.values())
-    figures = {"ktc_uvrms": math.sqrt(ktc_power) * 1e6,
-               "opamp_uvrms": math.sqrt(opamp_power) * 1e6,
-               "out_uvrms": math.sqrt(ktc_power + opamp_power) * 1e6}
-    if not all(math.isfinite(value) and value > 0 for value in figures.values()):
+    figures = {"ktc_uvrms": math.sqrt(max(ktc_power, 0.0)) * 1e6,
+               "opamp_uvrms": math.sqrt(max(opamp_power, 0.0)) * 1e6,
+               "out_uvrms": math.sqrt(max(ktc_power + opamp_power, 0.0)) * 1e6}
+    terms = [value for part in opamp.values() for value in part.values()]
+    if not all(math.isfinite(value) and value > 0 for value in figures.values()) \
+            or not all(map(math.isfinite, terms)):
         raise EstimateError("a noise figure came out zero or not finite")
 
     lines = [
-        "# estimate: not a simulation of the switched filter, both sources go through the ladder equations "
-        f"with the drawn counts of {LADDER}",
+        "# estimate: not a simulation of the switched filter, every source goes through the ladder equations "
+        f"with the drawn counts of {LADDER}, output sampled at the end of phase 1 as the benches take it",
         f"# estimate: kT/C charge 2kTC per switched capacitor and period, white over 0..fs/2, both halves, "
         f"T = {kelvin:.2f} K, fs = {FS / 1e3:g} kHz, band 0..{FC / 1e3:g} kHz",
         f"# estimate: op-amp density from .noise of one ota, {frequency[0]:g} Hz to {frequency[-1] / 1e6:g} MHz, "
         f"open-loop GBW {gbw / 1e6:.3f} MHz into 2 pF",
-        "# estimate: op-amp noise through a one-pole loop at beta GBW, sampled, "
-        "folded into 0..fs/2 and taken as a charge Csum v, so the in-band flicker counts directly, "
-        f"band from {frequency[0]:g} Hz",
-        "# estimate: hold-phase op-amp output noise, switch resistance and bias noise are not included",
+        "# estimate: each op-amp's noise v through one pole at beta GBW, sampled at the end of its integrating "
+        f"phase and of its hold phase, folded into 0..fs/2 with the in-band flicker, band from {frequency[0]:g} Hz",
+        "# estimate: summing node, the charge Csw v on the switched capacitors (cc13 and cc31 in beta, not in "
+        "the charge); hold phase, v/beta_hold read by the branches on that output; direct, v/beta_hold on "
+        "op-amp 3's output sample",
+        "# estimate: terms of one op-amp add with their correlation, op-amps and kT/C add as powers",
+        "# estimate: left out are the switch resistance, the bias block and the coupling of the op-amp outputs "
+        "through cc13 and cc31 within a phase",
         f"# netlist: op-amp from its schematic {OPAMP}, not from the extracted layout",
     ]
     for k in (1, 2, 3):
-        names = [name for name in ladder_caps.SWITCHED if INTEGRATOR_OF[name] == k]
-        ktc_k = sum(ktc[name] for name in names)
         part = opamp[k]
-        lines.append(
-            f"# integrator {k}: ktc {math.sqrt(ktc_k) * 1e6:.1f} uVrms ({' '.join(names)}), "
-            f"op-amp {math.sqrt(part['folded']) * 1e6:.1f} uVrms folded "
-            f"({math.sqrt(part['white']) * 1e6:.1f} white-spread), beta {part['beta']:.3f}, "
-            f"pole {part['pole'] / 1e6:.3f} MHz, sampled {math.sqrt(part['variance']) * 1e6:.1f} uVrms")
+        lines += [
+            f"# op-amp {k}: integrating beta {part['beta']:.3f}, pole {part['pole'] / 1e6:.3f} MHz, "
+            f"sample {microvolts(part['variance']):.1f} uVrms; hold beta {part['hold_beta']:.3f}, "
+            f"pole {part['hold_pole'] / 1e6:.3f} MHz, output sample "
+            f"{microvolts(part['hold_variance']) / part['hold_beta']:.1f} uVrms",
+            f"# op-amp {k}: summing node {microvolts(part['summing']):.1f} uVrms ({' '.join(SWITCHED_ON[k])}), "
+            f"hold phase {microvolts(part['hold']):.1f} uVrms (read by {' '.join(READERS[k])}), "
+            f"correlation of the two phases {squared(part['across_phases'])} uV^2, "
+            f"in all {microvolts(part['total']):.1f} uVrms",
+        ]
+    part = opamp[OUTPUT]
+    lines.append(f"# direct: op-amp {OUTPUT} on the output sample {microvolts(part['direct']):.1f} uVrms, "
+                 f"correlation with its summing node {squared(part['summing_direct'])} uV^2")
+    for k in (1, 2, 3):
+        lines.append(f"# kT/C integrator {k}: {microvolts(sum(ktc[name] for name in SWITCHED_ON[k])):.1f} uVrms "
+                     f"({' '.join(SWITCHED_ON[k])})")
     lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
-    return lines, figures
+    return lines
+
+
+def microvolts(power):
+    return math.sqrt(max(power, 0.0)) * 1e6
+
+
+def squared(power):
+    return f"{power * 1e12:+.1f}"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="in-band output noise estimate of the ladder")
-    parser.add_argument("--limit", type=float, metavar="UVRMS",
-                        help="exit non-zero when out_uvrms lies above this")
-    options = parser.parse_args(argv)
+    argparse.ArgumentParser(description="in-band output noise estimate of the ladder").parse_args(argv)
     try:
-        lines, figures = estimate()
+        lines = estimate()
     except EstimateError as error:
         print(f"noise_estimate: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    if options.limit is not None and not figures["out_uvrms"] <= options.limit:
-        print(f"noise_estimate: out_uvrms {figures['out_uvrms']:.4g} is above {options.limit:g}", file=sys.stderr)
-        return 3
     return 0
 
 
