@@ -5,7 +5,7 @@
 * bias from the 1 uA (wide) or 0.25 uA (narrow) pin current
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 0.5 uA per square sets the pfet mirror density
 xpn vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 uA, four fingers so that its mismatch moves the load current little
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ load reference, density of the loads, four fingers as xpn
+xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.435 pd=3.16 ps=4.74 $ load reference, density of the loads
 
 * input pair and tail
 xpta tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 2 uA, half of the tail on each side of the pair, vsd 0.4 V left at ss 1.62 V
@@ -20,12 +20,12 @@ xdp3 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=
 xdp4 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * first-stage loads, each sinks tail/2 + floating source + cmfb share
-xn3 an vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4 uA, l=8 keeps the loads' noise current below the pair's, even fingers to interleave with xnd
-xn4 ap vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ matched to xn3
-xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load-row dummies, one at each end of both rows
-xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3 an vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9 $ 4 uA at w/l = 1/2 in 0.5 um fingers, so that its gm and noise current stay low; at w/l = 2 the loads gave 70 % of the white noise
+xn4 ap vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.725 pd=6.32 ps=7.9 $ matched to xn3
+xdn1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load-row dummies, one at each end of both rows
+xdn2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdn4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * class-AB bias stacks
 xpns vbn2 ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA into the nfet stack

@@ -351,3 +351,39 @@ The same runs showed a race in the benches: ``rst_n`` rose with a clock
 edge, so the first edge to see it differed between runs and ``ready`` came
 127 or 128 edges after that edge. The pass and stop benches now release
 ``rst_n`` a quarter period after an edge.
+
+In-band noise of the complete estimate
+--------------------------------------
+
+Completed with the hold-phase samples of each op-amp's output and op-amp
+3's direct term (``model/noise_estimate.py``), the estimate read 247.0 uVrms
+at tt, 226.6 at ss_cold and 254.2 at ff_hot on the op-amp schematic of
+commit a1e1459, against the 250 uVrms limit and the 225 uVrms that leaves
+10 % margin; kT/C of the capacitors alone is 88.8 uVrms at tt. By the
+device terms of one op-amp's .noise at tt, the first-stage loads xn3 and
+xn4 gave 70 % of the white noise and 86.5 % of the noise in the band, the
+input pair 12 %, the floating sources 7.5 % and the CMFB mirror 5.5 %. The
+old comment on the loads, that l = 8 um keeps their noise current below
+the pair's, held for flicker noise only: at w/l = 2 their gm was close to
+the pair's. Each attempt below is a ``signoff sim`` run of the ``noise``
+bench of 2026-12-24, on the op-amp schematic.
+
+1. Larger Miller capacitors, at the same currents: sides of 33, 35 and 37 um
+   gave 240.3, 235.5 and 230.4 uVrms at tt (224.0 at ff_hot for 37 um), but
+   1.52 times the capacitance took the GBW from 4.97 to 4.03 MHz, which the
+   settling in half a clock period cannot spare. Rejected.
+2. Loads at w/l = 1 (w = 8, l = 8, eight fingers): 233.9 uVrms at tt and
+   241.3 at ff_hot. Not enough.
+3. Loads at w/l = 1/2 (w = 4, l = 8): in 1 um fingers (four) 222.6 at tt and
+   228.2 at ff_hot; in 0.5 um fingers (eight) 221.6 at tt and 227.5 at
+   ff_hot. At w = 8, l = 16 the figure was 214.9 at tt, but the rows no
+   longer fit the floorplan. The eight 0.5 um fingers stand, since they keep
+   the interdigitation of the rows and the reference xnd at the loads'
+   density (w = 2, l = 8, four fingers). The DC gain rose to 66.5 dB at
+   ff_hot and 68.7 dB at ss_cold, the narrow-range phase margin was 65.4 deg
+   at ss_cold, and the output current and sink rows of the op-amp bench did
+   not move.
+
+The specification judges noise at typical. At ff_hot, 227.5 uVrms is within
+the limit but inside the 10 % margin, and the stretch row ``noise_corners``
+prints the figure at every corner.

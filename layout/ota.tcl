@@ -91,8 +91,8 @@ proc ring {name side} {
 set X0 66.0
 
 # first-stage loads: A B R B A over B A R A B in two-finger units, dummy at each end
-mos load_bottom sky130_fd_pr__nfet_01v8 $X0 1.63 2 8 12 t
-mos load_top sky130_fd_pr__nfet_01v8 $X0 4.89 2 8 12 b
+mos load_bottom sky130_fd_pr__nfet_01v8 $X0 0.88 0.5 8 12 t
+mos load_top sky130_fd_pr__nfet_01v8 $X0 2.64 0.5 8 12 b
 
 # input pair in its tail well: ABBA over BAAB, dummy at each end
 mos pair_bottom sky130_fd_pr__pfet_01v8_lvt $X0 12.0 5 2 10 tb viagl 80 viagr 80
@@ -246,19 +246,27 @@ set y_vss -1.7
 # first-stage loads
 set load_bottom_nets {vss vss an vss ap vss vbn vss ap vss an vss vss}
 set load_top_nets {vss vss ap vss an vss vbn vss an vss ap vss vss}
-set y_an(load_bottom) [expr {[dev_get load_bottom y] - 0.5}]
-set y_ap(load_bottom) [expr {[dev_get load_bottom y] + 0.5}]
-set y_an(load_top) [expr {[dev_get load_top y] - 0.5}]
-set y_ap(load_top) [expr {[dev_get load_top y] + 0.5}]
+
+# the strips are too short for both met2 bars: the via next to the gate bar sits
+# on the strip as close as met1 spacing allows, the other on a stub past the ring.
+# The bottom row's an bar lies on the output gate feed at -0.5 and shares its via,
+# since a via just above that one leaves a met1 notch on the track.
+set y_an(load_bottom) [expr {[dev_get load_bottom y] - 1.225}]
+set y_ap(load_bottom) [expr {[dev_get load_bottom y] + 0.1}]
+set y_an(load_top) [expr {[dev_get load_top y] - 0.1}]
+set y_ap(load_top) [expr {[dev_get load_top y] + 1.225}]
 foreach name {load_bottom load_top} side {s n} pads {t b} {
     set nets [set ${name}_nets]
     set sources {}
     for {set j 0} {$j <= 12} {incr j} {
-        switch [lindex $nets $j] {
+        set net [lindex $nets $j]
+        switch $net {
             vss { lappend sources $j }
-            an { strip_via $name $j $y_an($name) }
-            ap { strip_via $name $j $y_ap($name) }
             vbn { diode $name $pads $j }
+            default {
+                strip m1 $name $j [set y_${net}($name)] [dev_get $name y]
+                strip_via $name $j [set y_${net}($name)]
+            }
         }
     }
     tie $name $side $sources
