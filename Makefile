@@ -9,7 +9,9 @@ KLAYOUT_LVS := $(PDK_ROOT)/sky130A/libs.tech/klayout/lvs/run_lvs.py
 
 include flow/ctrl/ctrl.mk
 
+# the Python packages, and the Debian compiler that Verilator needs for the co-simulated ctrl
 install:
+	@command -v g++ >/dev/null 2>&1 || { apt-get update -q && apt-get install -y -q g++; }
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 pytest:
@@ -42,25 +44,21 @@ klayout-lvs: layout
 	  --lvs_sub=vss --set_schematic_simplify
 
 # every configuration runs whole, even after one fails
-signoff: layout ctrl-netlist
+signoff: layout ctrl-netlist ctrl-cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: install pytest pending layout klayout-lvs noise signoff
+test: install pytest pending layout klayout-lvs signoff
 
-# the noise row's stand-in: signoff takes no figure from a command that leaves
-# $SIGNOFF_NETLIST unread, and this estimate reads the op-amp schematic
+# the noise estimate at one corner, as signoff runs it: the op-amp's schematic
+# cells/ota.spice, since the specification names the figure a schematic estimate
 noise:
-	@mkdir -p build/noise
-	@printf '.lib "%s/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.temp 27\n.param vdd=1.8\n' \
-	  "$(PDK_ROOT)" > build/noise/header.spice
-	SIGNOFF_HEADER=build/noise/header.spice SIGNOFF_DIR=build/noise SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 \
-	  $(PYTHON) model/noise_estimate.py --limit 250
+	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0 --out build/noise
 
 # the filter's main benches at one corner side by side, one table
 SIM_BENCHES := pass_wide pass_narrow stop startup model_wide model_narrow agree
 SIM_CORES ?= 4
 
-sim: layout ctrl-netlist
+sim: install layout ctrl-netlist ctrl-cosim
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(SIM_CORES) --out build/sim; \
 	  status=$$?; cat build/sim/spec/table.md; exit $$status
 
@@ -71,7 +69,7 @@ PLOT_STEPS ?=
 PLOT_TONES := 5000,15000,20000,25000,40000,45000,50000,80000,160000
 PLOT_AMPLITUDES := 0.1,0.25,0.4,0.5
 
-plots: layout ctrl-netlist
+plots: layout ctrl-netlist ctrl-cosim
 	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
 	  --at tone=$(PLOT_TONES) --out build/plots/response
 	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
@@ -97,7 +95,7 @@ CROSSING_ff_rc_high := benches/crossings.toml --corner ff_rc_high
 # leaves a mark instead and the others go on, and the target fails at the end on any mark
 define crossing_run
 .PHONY: crossing/$(1)/$(2)
-crossing/$(1)/$(2):
+crossing/$(1)/$(2): ctrl-cosim
 	@mkdir -p build/crossings
 	@rm -f build/crossings/$(1)_$(2).failed
 	signoff sim $$(CROSSING_$(2)) $(1) --samples 0 -j 1 --out build/crossings/$(1)_$(2) \

@@ -1,7 +1,6 @@
 passband tone, narrow range: gain at 0.25 fc, supply power
 .include cells/ladder.spice
-.include build/ctrl/ctrl.spice
-.include benches/edge_points.inc
+.include benches/ctrl_cosim.inc
 
 .param fs=160k
 .param period={1/fs}
@@ -13,7 +12,6 @@ vdd vdd 0 {vdd}
 iref vdd ibias 1u
 vclk clkx 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
 rclk clkx clk 50
-xedges edge_points clock_period={period}
 vrange rangex 0 0
 rrange rangex range 50
 
@@ -43,6 +41,8 @@ save v(outp) v(outn) v(vdd) i(vdd) v(ready) v(xdut.range_sync)
 run
 
 * supply power over the measured record, 160 to 288 cycles
+* This is the analog blocks' power. The bridges of the co-simulated ctrl draw nothing from
+* vdd, and ctrl_cells prints the logic's own.
 let supply = -v(vdd)*i(vdd)
 meas tran pavg avg supply from=1m to=1.8m
 if pavg <= 0
@@ -52,7 +52,7 @@ end
 let power = pavg*1e6
 echo "power_uw = $&power"
 
-* ctrl in the transistor run: clock edges from the reset release to ready, and moves
+* the co-simulated ctrl: clock edges from the reset release to ready, and moves
 * of the synchronised range once the synchroniser has passed the pin
 let half = 0.5*v(vdd)
 let ready_low = v(ready) lt half

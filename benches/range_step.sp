@@ -1,7 +1,6 @@
 range switch with the input at zero: range up, clock up, clock down, range down
 .include cells/ladder.spice
-.include build/ctrl/ctrl.spice
-.include benches/edge_points.inc
+.include benches/ctrl_cosim.inc
 
 .param slow=6.25u
 .param fast=1.5625u
@@ -24,9 +23,6 @@ vfast fast1 0 pulse(0 1 {t2} 2n 2n {fast/2-2n} {fast} {(t3-t2)/fast})
 vslow2 slow2 0 pulse(0 1 {t3} 2n 2n {slow/2-2n} {slow})
 bclk clkx 0 v = {vdd}*(v(slow1) + v(fast1) + v(slow2))
 rclk clkx clk 50
-xedges1 edge_points clock_period={slow} count={t2/slow}
-xedges2 edge_points start={t2} clock_period={fast} count={(t3-t2)/fast}
-xedges3 edge_points start={t3} clock_period={slow}
 vrange rangex 0 pwl(0 0 {t1} 0 {t1+2n} {vdd} {t4} {vdd} {t4+2n} 0)
 rrange rangex range 50
 

@@ -1,7 +1,6 @@
 supply ramp with the clock running, wide then narrow range
 .include cells/ladder.spice
-.include build/ctrl/ctrl.spice
-.include benches/edge_points.inc
+.include benches/ctrl_cosim.inc
 
 .param fs=640k
 .param wide=1
@@ -14,7 +13,6 @@ iref vdd ibias pwl(0 0 {ramp} 1u)
 vphase phase 0 pulse(0 1 0 2n 2n {period/2-2n} {period})
 bclk clkx 0 v = v(vdd)*v(phase)
 rclk clkx clk 50
-xedges edge_points clock_period={period}
 brange rangex 0 v = {wide}*v(vdd)
 rrange rangex range 50
 

@@ -1,7 +1,6 @@
 stopband tone at 2.2 fc, wide then narrow range
 .include cells/ladder.spice
-.include build/ctrl/ctrl.spice
-.include benches/edge_points.inc
+.include benches/ctrl_cosim.inc
 
 .param fs=640k
 .param wide=1
@@ -13,7 +12,6 @@ vdd vdd 0 {vdd}
 iref vdd ibias 1u
 vclk clkx 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
 rclk clkx clk 50
-xedges edge_points clock_period={period}
 vrange rangex 0 {wide*vdd}
 rrange rangex range 50
 
@@ -44,7 +42,7 @@ set wr_vecnames
 tran 31.25n 500u
 let points = length(time)
 echo "time_points = $&points"
-* ctrl in the transistor run: clock edges from the reset release to ready, and moves
+* the co-simulated ctrl: clock edges from the reset release to ready, and moves
 * of the synchronised range once the synchroniser has passed the pin
 let half = 0.5*v(vdd)
 let ready_low = v(ready) lt half

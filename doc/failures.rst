@@ -387,3 +387,31 @@ bench of 2026-12-24, on the op-amp schematic.
 The specification judges noise at typical. At ff_hot, 227.5 uVrms is within
 the limit but inside the 10 % margin, and the stretch row ``noise_corners``
 prints the figure at every corner.
+
+Time points with the co-simulated logic
+---------------------------------------
+
+With ``rtl/ctrl.sv`` co-simulated through d_cosim in every whole-filter
+bench, ngspice cuts ``trtol`` from its default of 7 to 1 for the XSPICE
+bridges, unless ``xtrtol`` sets another value. In ``signoff sim`` runs at
+tt of 2026-12-24 whose run folders were lost with their machine, so that
+the tree they ran on is not known, ``trtol=1`` doubled the time points of
+``pass_wide`` (256 a cycle against 119 at ``xtrtol=7``) and gave -90.4 dB
+of THD, and ``range_step`` at ``trtol=1`` once printed a ready count of 6
+after a change, which was not run again. ``signoff/ladder.toml`` now sets
+``xtrtol=5``. In ``signoff sim`` runs at tt of 2026-12-24 on the circuit of
+commit 0fed60d with the co-simulation that the commit after it holds, ``pass_wide`` read -89.3 dB of THD, -0.304 dB of gain and
+125.3 uW with 131.7 points a cycle in 632 s at ``xtrtol=5``, and -85.0 dB,
+-0.303 dB and 125.4 uW with 119.2 points a cycle in 573 s at
+``xtrtol=7``; ``range_step`` read 64 edges to ``ready`` after each change
+with 128.9 points a cycle in 1,157 s; and ``ctrl_cells`` counted 128 edges
+after reset and 64 after each change on the kit cells.
+
+The co-simulation saved less time than planned. A 25-cycle ``pass_wide``
+run at tt took 64.7 s with the co-simulated logic and 57.3 s with ``ctrl``
+replaced by two fixed sources, so the logic is no longer the cost: 77 % of
+the analysis time is the evaluation of the devices (``rusage all``: 42.8
+of 55.4 s in matrix load, 4.3 Newton iterations a time point and 742
+rejected points against 3,431 accepted), and the three extracted op-amps
+hold 402 of the filter's transistors, one for each drawn finger, at about
+16.5 ms a time point on this machine.

@@ -7,6 +7,7 @@ import os
 import pathlib
 import re
 import sys
+import tomllib
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
@@ -23,11 +24,14 @@ import opamp_figures  # noqa: E402
 
 # the transistor run is the passband deck itself, sampled as its own post does
 DECKS = {"wide": "benches/pass_wide.sp", "narrow": "benches/pass_narrow.sp"}
+CONFIG = "signoff/ladder.toml"
 PERIOD = {"wide": 1.5625e-6, "narrow": 6.25e-6}
 FIRST = {"wide": 2.5077625e-4, "narrow": 1.003120e-3}
 COUNT = 128
 INPUT_AMPLITUDE = 0.5
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
+# ngspice goes on without the logic when d_cosim cannot load its library
+COSIM_ERROR = re.compile(r"^.*(cannot open shared library|d_cosim failed).*$", re.M | re.I)
 
 
 class AgreeError(Exception):
@@ -35,28 +39,40 @@ class AgreeError(Exception):
 
 
 def filter_deck(header, netlist, range_name):
-    """The passband deck with the corner's models and cells and absolute includes."""
+    """The passband deck with the corner's models and cells and its own includes inlined."""
     text = (ROOT / DECKS[range_name]).read_text()
     title, body = text.split("\n", 1)
 
-    def absolute(match):
+    # inlined, as signoff does, so that $ROOT reaches the co-simulated ctrl's library
+    def inline(match):
         path = ROOT / match.group(1)
         if not path.is_file():
             raise AgreeError(f"{DECKS[range_name]} includes {match.group(1)}, which is missing")
-        return f".include {path}"
+        return path.read_text().rstrip("\n")
 
-    body = INCLUDE.sub(absolute, body)
+    body = INCLUDE.sub(inline, body).replace("$ROOT", str(ROOT))
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def spice_init():
+    """The start-up lines of the passband decks' own runs: ours, then the configuration's."""
+    try:
+        init = tomllib.loads((ROOT / CONFIG).read_text())["spice"]["init"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise AgreeError(f"no [spice] init list in {CONFIG}: {error}") from None
+    return noise_estimate.SPICEINIT + "".join(f"{line}\n" for line in init)
 
 
 def filter_gain(header, netlist, folder, range_name):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "out.txt").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(noise_estimate.SPICEINIT)
+    (folder / ".spiceinit").write_text(spice_init())
     try:
         text = opamp_figures.simulate(folder, "run", filter_deck(header, netlist, range_name))
     except opamp_figures.FigureError as error:
         raise AgreeError(f"filter deck: {error}") from None
+    if found := COSIM_ERROR.search(text):
+        raise AgreeError(f"filter deck: {found.group(0).strip()}")
     points = re.search(r"^time_points = (\d+)\s*$", text, re.M)
     if not points:
         raise AgreeError(f"no time point count in {folder / 'run.log'}")

@@ -7,6 +7,7 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -37,6 +38,20 @@ OPAMP_LINE = re.compile(r"# model: A (\S+) dB \((\S+) V/V\), GBW (\S+) MHz.*?sle
 
 class PlotError(Exception):
     pass
+
+
+def tree_commit(root=ROOT):
+    """The commit that the runs were made on, and whether tracked files differed from it."""
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise PlotError(f"no commit to stamp the images with: {error}") from None
+    if not commit:
+        raise PlotError("no commit to stamp the images with: git printed none")
+    return f"commit {commit}" + (" with uncommitted changes" if changes else "")
 
 
 def run_folders(pattern):
@@ -76,7 +91,7 @@ def model_runner(folder, opamp):
     return model_bench.compile_model(folder, model_bench.parameters(counts, opamp, "wide"))
 
 
-def plot_response(runs, work, opamp, target):
+def plot_response(runs, work, opamp, target, stamp):
     tones = []
     for folder in run_folders(str(runs / "spec/tone_wide/tt_tone_*")):
         tone = at_value(folder, "tone")
@@ -99,13 +114,13 @@ def plot_response(runs, work, opamp, target):
     axis.set_title("Frequency response, wide range, tt")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, STAMP, fontsize=6, color="grey")
+    figure.text(0.01, 0.01, stamp, fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
 
 
-def plot_thd(runs, work, opamp, target):
+def plot_thd(runs, work, opamp, target, stamp):
     points = []
     for folder in run_folders(str(runs / "spec/tone_wide/tt_amplitude_*")):
         amplitude = at_value(folder, "amplitude")
@@ -130,7 +145,7 @@ def plot_thd(runs, work, opamp, target):
     axis.set_title("THD at 0.25 fc, wide range, tt")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, STAMP, fontsize=6, color="grey")
+    figure.text(0.01, 0.01, stamp, fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)
@@ -168,14 +183,15 @@ def main(argv=None):
                              "from, in place of RUNS/steps")
     options = parser.parse_args(argv)
     steps = options.runs / "steps" if options.steps is None else options.steps
-    stamp = STAMP if options.steps is None else f"{STAMP}, start-up and range steps from a sign-off run"
     work = (options.runs / "plots").resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
+        stamp = f"{STAMP} on {tree_commit()}"
+        step_stamp = stamp if options.steps is None else f"{stamp}, start-up and range steps from a sign-off run"
         opamp = opamp_figures(steps / "spec/model_wide/tt/command.log")
-        plot_response(options.runs / "response", work, opamp, options.out / "response.png")
-        plot_thd(options.runs / "thd", work, opamp, options.out / "thd.png")
-        plot_steps(steps, options.out / "steps.png", stamp)
+        plot_response(options.runs / "response", work, opamp, options.out / "response.png", stamp)
+        plot_thd(options.runs / "thd", work, opamp, options.out / "thd.png", stamp)
+        plot_steps(steps, options.out / "steps.png", step_stamp)
     except (PlotError, measure.MeasureError, model_bench.BenchError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
