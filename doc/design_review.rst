@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and again later by reading the plan against the
 specification. The drawn op-amp, the model and the control logic were
-reviewed the same way before they were built (R15 to R23), and R24 and R25
-were found by runs once the model and the logic were built. Each fault below
+reviewed the same way before they were built (R15 to R23), and the built
+filter in a third round (R24 to R31), of which R26 to R28 are still open and
+planned as the next piece of work. R32 and R33 were found by runs once the
+model and the logic were built. Each fault below
 was shown by a failing case, and the plan was fixed before the circuits were
 drawn, or where a run found it, before the part landed. No limit was eased. The last column
 names the bench, row or test that covers the case.
@@ -208,7 +210,8 @@ names the bench, row or test that covers the case.
        netlist it read. Signoff takes no figure from a command that leaves
        its netlist unread, so the rows stand on the pending list with a
        tool reason.
-     - ``make noise`` in CI fails above 250 uVrms at tt.
+     - The reason did not hold (R24): ``noise`` lists no cell and is judged
+       by signoff.
    * - R22
      - minor
      - A synchroniser that resets to narrow with a wide request present
@@ -230,6 +233,82 @@ names the bench, row or test that covers the case.
      - ``loop_narrow`` at ss_cold on the extracted op-amp.
    * - R24
      - serious
+     - The noise rows stood on the pending list under a tool reason that did
+       not hold: signoff refused the figure only because the ``noise`` bench
+       listed the op-amp cell and then read its schematic. A command bench
+       with no cell runs under the corners of the configuration.
+     - The ``noise`` bench lists no cell and still reads ``cells/ota.spice``.
+       Both noise rows left the pending list, and ``make noise`` runs the
+       bench through ``signoff sim``.
+     - ``signoff run`` judges ``noise_wide`` at tt; ``noise_corners`` is
+       printed at every corner.
+   * - R25
+     - serious
+     - The estimate left out terms as large as those it counted: the sample
+       of each op-amp's output noise that the branches reading it take in
+       its hold phase, and op-amp 3's direct term on the output sample; it
+       also counted the unswitched cc13 and cc31 in the sampled charge.
+       Completed, it read 247.0 uVrms at tt on the op-amp of commit
+       a1e1459.
+     - The hold-phase and direct terms are in ``model/noise_estimate.py``,
+       which prints every term; cc13 and cc31 count in the feedback factor
+       only. The first-stage loads, 86.5 % of the in-band op-amp noise, went
+       from w/l = 2 to 1/2 at the same current, which gives 221.6 uVrms at
+       tt (``signoff sim`` of 2026-12-24; three attempts in the design
+       failures).
+     - ``tests/test_noise_estimate.py`` holds each term to a hand-computed
+       case; ``noise_wide`` at tt.
+   * - R26
+     - serious
+     - The model's output limit rests on a DC sweep that no transistor run
+       checks.
+     - Open, planned: the swing from a settling op-amp block run, and a
+       transistor THD sweep to the 1 % point.
+     - Pending row ``r26_output_limit``.
+   * - R27
+     - serious
+     - The drawn op-amp's inputs and first-stage outputs carry unequal
+       wiring, so supply and input common mode reach the differential output.
+     - Open, planned: mirrored input routes and first-stage neighbours.
+     - Pending row ``r27_layout_symmetry``.
+   * - R28
+     - serious
+     - The crossings record was made on an older circuit.
+     - Open, planned: ``make crossings`` again on a committed tree, with the
+       loop, start-up and rail-start benches.
+     - Pending row ``r28_crossings``.
+   * - R29
+     - serious
+     - CI took 4,394 to 6,149 s on 8 cores against its 30-minute aim: the
+       kit cells of ``ctrl`` made each time point of the filter cost 3.4
+       times as much, and their edge breakpoints added 30 % more points.
+     - Every whole-filter bench co-simulates ``rtl/ctrl.sv`` through
+       d_cosim (``benches/ctrl_cosim.inc``), with no edge breakpoints, and
+       the kit-cell netlist runs in its own bench ``ctrl_cells`` at every
+       corner. The power rows read the analog blocks' supply, and the
+       datasheet adds the logic's power from ``ctrl_cells``. No bench, row,
+       corner or sample was cut.
+     - ``.ci/run`` prints its wall time; ``ctrl_ready_count``,
+       ``ctrl_ready_after_settling`` and ``ctrl_change_count`` on the
+       co-simulated logic; ``ctrl_cells_reset_count`` and
+       ``ctrl_cells_change_count`` on the kit cells; ``tests/test_ctrl_cosim.py``.
+   * - R30
+     - minor
+     - The datasheet's THD and response curves came from an older tree.
+     - ``make plots`` remakes them on the final tree, and each image states
+       the commit that made it.
+     - ``make plots``.
+   * - R31
+     - minor
+     - The pin table did not say that the synchronised range is narrow in
+       reset, and ``ctrl_bench`` never asserted reset at the wide clock,
+       never changed the range at edges 126 to 129 of the start-up count,
+       and never made two changes closer than 30 edges.
+     - The pin tables say so, and ``ctrl_bench`` adds the three cases
+       (11,511 checks, no failure, in Icarus on 2026-12-24).
+     - ``ctrl_bench``.
+   * - R32
+     - serious
      - Found by a run of the model, not by reading: the drawn counts gave
        0.614 dB of ripple at the ripple edge fc/1.150, against 0.6 dB. The
        capacitor search judged the ripple on a grid over 0 to fs/2 whose
@@ -241,7 +320,7 @@ names the bench, row or test that covers the case.
        cycles leave -65.6 dB of the start transient instead of -72 dB.
      - ``caps`` rows; ``model_ripple_wide`` and ``model_ripple_narrow`` at
        every corner.
-   * - R25
+   * - R33
      - serious
      - Found by a run: with ``ctrl`` in the top level a time point of the
        whole filter costs about 27 ms instead of 8 ms (a 25-cycle

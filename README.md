@@ -83,7 +83,7 @@ Blocks
 | `bias` | `cells/bias.spice` | cascoded current distribution from the 1 uA reference, 1x or 1/4x by RANGE |
 | `vref` | `cells/vref.spice` | poly resistor divider with MOS decoupling for vcmo and vcmi |
 | `ota` layout | `layout/ota.tcl` | Magic script of the drawn op-amp, judged by `signoff/ota.toml` |
-| `ctrl` | `rtl/ctrl.sv` | RANGE synchroniser and the `ready` flag, synthesised onto sky130_fd_sc_hd cells for the transistor benches |
+| `ctrl` | `rtl/ctrl.sv` | RANGE synchroniser and the `ready` flag, co-simulated in the whole-filter benches and synthesised onto sky130_fd_sc_hd cells for `ctrl_cells` |
 | model | `model/ladder_model.sv` | real-number model of the ladder with the op-amps' finite gain, bandwidth, slew and swing |
 
 The op-amp is drawn. `layout/ota.tcl` is a Magic script that places the
@@ -97,7 +97,7 @@ DRC, LVS, extraction and its DC gain from `benches/ota_open.sp`.
 |---|---|---|
 | centre, own n-well on tail | input pair, 2 x 8 fingers of 5/2 um | two rows, ABBA over BAAB in two-finger units, a dummy at each row end |
 | beside the pair, vdd well | tail halves, bias copies of ib | bias copies in one row |
-| bottom | first-stage loads and their reference, 8 + 8 + 4 fingers at L = 8 um | two rows, A B R B A over B A R A B, dummies at the ends |
+| bottom | first-stage loads and their reference, 8 + 8 + 4 fingers of 0.5/8 um | two rows, A B R B A over B A R A B, dummies at the ends |
 | above the bias bus | CMFB mirror, CMFB nfet and replica | mirror interdigitated with its diode, dummies at the ends |
 | left and right edges | output pairs with their floating sources beside the output pfets | mirrored about the centre |
 | middle | Miller capacitors, nulling resistors | side by side, same orientation |
@@ -119,11 +119,17 @@ and drives the op-amp bias from the synchronised level. `ready` falls at
 reset and at every change of the synchronised range, and rises on the 128th
 clock edge after reset and the 64th after a change. A change during the
 start-up count never shortens it. `rst_n` is asserted at once and released
-through two flip-flops. `make ctrl-netlist` synthesises the logic with Yosys
-and writes it as SPICE over the kit's cells (`build/ctrl/ctrl.spice`), and
-every whole-filter bench simulates those cells extracted from the kit's
-layouts, so the power rows include the logic. `ctrl_flow` takes the same RTL
-through the kit's stock OpenROAD flow for sky130hd.
+through two flip-flops. Every whole-filter bench co-simulates `rtl/ctrl.sv`
+through ngspice's d_cosim behind the same ports (`benches/ctrl_cosim.inc`),
+with an input bridge at half the supply and output bridges at the supply's
+levels with the kit cells' edges. `make ctrl-netlist` synthesises the logic
+with Yosys and writes it as SPICE over the kit's cells
+(`build/ctrl/ctrl.spice`), and the `ctrl_cells` bench simulates those cells,
+extracted from the kit's layouts, at every corner: the ready counts after
+reset and after a change in each direction, the output edges, and the
+logic's own supply power. The power rows therefore read the analog blocks'
+supply, and the datasheet adds the logic's power. `ctrl_flow` takes the
+same RTL through the kit's stock OpenROAD flow for sky130hd.
 
 The real-number model steps once a clock period through the three
 integrator equations with the drawn unit counts. Each step keeps
@@ -160,26 +166,38 @@ clock cycles after each step.
 Use
 ---
 
+On a fresh clone, with the machine tools below on PATH:
+
+```
+make sim    # the main job: the filter and model benches at typical, one table
+make test   # the tests: pytest, the layout checks and signoff run on both configurations
+```
+
+Each installs what it uses first (`make install`: the packages of
+`requirements.txt`, and g++ from Debian where it is missing, which
+Verilator needs for the co-simulated `ctrl`), then draws the op-amp and
+builds `ctrl` as kit cells and as a co-simulation library.
+
 The project needs the `signoff` command, which judges every bench against
 the specification's limits and the project's own rows. Only a run whose
 last line reads SIGNOFF PASS is signed off. It also needs ngspice, Magic,
 Netgen, KLayout with a Python that has its module in `$PYTHON_EXE`, Yosys,
 Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts in
-`FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3 and the packages of
-`requirements.txt`.
+`FLOW_HOME`, the SKY130 kit under `PDK_ROOT` and Python 3.
 
 | Command | Does |
 |---|---|
 | `make sim` | runs the filter and model benches (pass_wide, pass_narrow, stop, startup, model_wide, model_narrow, agree) side by side at typical and prints one table |
-| `make ctrl-netlist` | synthesises `rtl/ctrl.sv` into `build/ctrl/ctrl.spice` over the kit's cells |
+| `make ctrl-netlist` | synthesises `rtl/ctrl.sv` into `build/ctrl/ctrl.spice` over the kit's cells, for `ctrl_cells` |
+| `make ctrl-cosim` | builds `rtl/ctrl.sv` with Verilator into `build/ctrl_cosim/ctrl_cosim.so`, which every whole-filter bench co-simulates through d_cosim |
 | `make ctrl-logic` | runs the logic bench and the reset test in Icarus |
 | `make ctrl-flow` | takes ctrl through the kit's OpenROAD flow and times it at the slow and fast corners |
 | `make layout` | draws the op-amp into `build/layout/ota.gds` |
 | `make klayout-lvs` | compares that layout with `cells/ota.spice` in the kit's KLayout LVS deck, and fails on any mismatch |
-| `make noise` | the noise estimate at typical, which fails above 250 uVrms |
+| `make noise` | the `noise` bench at typical through `signoff sim`: the complete estimate from the op-amp schematic `cells/ota.spice`, with every term |
 | `make layout-png` | remakes `doc/ota_layout.png` |
 | `make plots` | remakes the datasheet curves `doc/response.png`, `doc/thd.png` and `doc/steps.png` from its own tone runs at typical; `PLOT_STEPS=build/signoff/ladder` takes the start-up and range-step records of the last `make signoff` instead of running them again |
-| `make test` | installs the Python packages, runs pytest, prints the pending list, draws the op-amp, runs the KLayout LVS and the noise estimate, synthesises ctrl, then `signoff run` on `signoff/ladder.toml` and `signoff/ota.toml` |
+| `make test` | installs what it uses, runs pytest, prints the pending list, draws the op-amp, runs the KLayout LVS, builds ctrl both ways, then `signoff run` on `signoff/ladder.toml` and `signoff/ota.toml` |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone.
 Rows not met yet and parts not built yet are listed with their figures and
@@ -188,11 +206,10 @@ runs.
 
 The kit's KLayout deck reads devices only as M, C and R elements, so
 `tools/kit_lvs_netlist.awk` rewrites the schematic for it, and
-`run_lvs.py` finds its deck only with `PDK_ROOT` unset. Signoff takes no
-figure from a command bench that leaves its netlist unread, while the
-specification names the noise figure a schematic estimate. The noise rows
-therefore stand on the pending list with a tool reason, and `make noise`
-holds the schematic estimate to its 250 uVrms in CI.
+`run_lvs.py` finds its deck only with `PDK_ROOT` unset. The `noise` bench
+lists no cell, so signoff runs it under the corners of
+`signoff/ladder.toml` and it reads the op-amp's schematic, as the
+specification names the noise figure a schematic estimate.
 
 `make crossings` runs the block benches (`clkgen_check`, `bias_check`,
 `vref_check`, `opamp` and `pass_wide`) where the supply and temperature
