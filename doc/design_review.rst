@@ -287,7 +287,11 @@ names the bench, row or test that covers the case.
        the kit-cell netlist runs in its own bench ``ctrl_cells`` at every
        corner. The power rows read the analog blocks' supply, and the
        datasheet adds the logic's power from ``ctrl_cells``. No bench, row,
-       corner or sample was cut.
+       corner or sample was cut. The ``.ci/run`` of commit a9189e2 still
+       took 5,677 s on 8 cores: a point of the filter costs nearly as much
+       without the logic, since the extracted op-amps list each drawn
+       finger as a device (see the design failures), so ``ci_time`` stays
+       on the pending list.
      - ``.ci/run`` prints its wall time; ``ctrl_ready_count``,
        ``ctrl_ready_after_settling`` and ``ctrl_change_count`` on the
        co-simulated logic; ``ctrl_cells_reset_count`` and
@@ -332,7 +336,9 @@ names the bench, row or test that covers the case.
        ``trtol`` doubles the time points (278 a cycle) and still miscounts
        at ff_hot, so every whole-filter bench keeps the default and adds
        breakpoints 1, 1.5, 2.5 and 3 ns after each clock edge
-       (``benches/edge_points.inc``), where the flip-flops switch.
+       (``benches/edge_points.inc``), where the flip-flops switch. Since
+       R29 the whole-filter benches co-simulate the logic, and only
+       ``ctrl_cells`` carries the breakpoints.
      - ``.ci/run`` prints its wall time; ``startup``, ``pass_wide``,
        ``pass_narrow`` and ``stop`` print ``ready_cycles``, the last three
        also ``range_moves``, and ``range_step`` prints

@@ -407,11 +407,23 @@ commit 0fed60d with the co-simulation that the commit after it holds, ``pass_wid
 with 128.9 points a cycle in 1,157 s; and ``ctrl_cells`` counted 128 edges
 after reset and 64 after each change on the kit cells.
 
-The co-simulation saved less time than planned. A 25-cycle ``pass_wide``
-run at tt took 64.7 s with the co-simulated logic and 57.3 s with ``ctrl``
-replaced by two fixed sources, so the logic is no longer the cost: 77 % of
-the analysis time is the evaluation of the devices (``rusage all``: 42.8
-of 55.4 s in matrix load, 4.3 Newton iterations a time point and 742
-rejected points against 3,431 accepted), and the three extracted op-amps
-hold 402 of the filter's transistors, one for each drawn finger, at about
-16.5 ms a time point on this machine.
+The co-simulation saved less time than planned. The ``.ci/run`` of commit
+a9189e2 on a clean clone took 5,677 s on 8 cores, against 4,394 s for the
+run of commit 186c86b with the kit cells, and the core-seconds of its run
+folders were 7,170 for ``pass_wide`` with its five samples, 5,533 for
+``stop``, 4,978 for ``range_step``, 3,240 for ``startup`` and 3,046 for
+``pass_narrow``, against 6,643, 5,067, 4,842, 3,140 and 2,631 then, and
+41,117 in all, so the eight cores were busy throughout. In ngspice runs of
+2026-12-24 of the ``pass_wide`` deck at tt as ``signoff sim`` wrote it, cut
+to 40 us (25 cycles), the run took 64.7 s with the co-simulated logic and
+57.3 s with ``ctrl`` replaced by two fixed sources, so the logic is no
+longer the cost. 77 % of the analysis time is the evaluation of the devices
+(``rusage all``: 42.8 of 55.4 s in matrix load, 4.3 Newton iterations a
+time point and 742 rejected points against 3,431 accepted). With the
+op-amp's schematic in place of its extraction, the same run took 26.9 s
+for the same points: the extraction lists each drawn finger as a device of
+its own, which doubles the time of each point. The plan's estimate of the
+saving rested on 8 ms a time point for the filter without ``ctrl``, from a
+25-cycle run at tt of an earlier session (design review R33); in the runs
+above it is about 16.7 ms, and what makes the difference was not found.
+``ci_time`` stays on the pending list with these figures.

@@ -15,6 +15,7 @@ SOURCES = {
     "model_wide": "model", "model_narrow": "model", "agree": "model against transistors",
     "caps": "ideal equations", "noise": "schematic estimate",
     "ctrl_bench": "logic", "ctrl_reset": "logic", "ctrl_flow": "routed logic",
+    "ctrl_cells": "logic on extracted kit cells",
     "clkgen_check": "schematic", "bias_check": "schematic", "vref_check": "schematic",
 }
 EXTRACTED = "transistors, extracted op-amps"
