@@ -9,6 +9,9 @@ KLAYOUT_LVS := $(PDK_ROOT)/sky130A/libs.tech/klayout/lvs/run_lvs.py
 
 include flow/ctrl/ctrl.mk
 
+# what every simulation of the filter reads: the drawn op-amp and ctrl both ways
+BUILT := layout ctrl-netlist ctrl-cosim
+
 # the Python packages, and the Debian compiler that Verilator needs for the co-simulated ctrl
 install:
 	@command -v g++ >/dev/null 2>&1 || { apt-get update -q && apt-get install -y -q g++; }
@@ -44,7 +47,7 @@ klayout-lvs: layout
 	  --lvs_sub=vss --set_schematic_simplify
 
 # every configuration runs whole, even after one fails
-signoff: layout ctrl-netlist ctrl-cosim
+signoff: $(BUILT)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install pytest pending layout klayout-lvs signoff
@@ -58,7 +61,7 @@ noise:
 SIM_BENCHES := pass_wide pass_narrow stop startup model_wide model_narrow agree
 SIM_CORES ?= 4
 
-sim: install layout ctrl-netlist ctrl-cosim
+sim: install $(BUILT)
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(SIM_CORES) --out build/sim; \
 	  status=$$?; cat build/sim/spec/table.md; exit $$status
 
@@ -69,7 +72,7 @@ PLOT_STEPS ?=
 PLOT_TONES := 5000,15000,20000,25000,40000,45000,50000,80000,160000
 PLOT_AMPLITUDES := 0.1,0.25,0.4,0.5
 
-plots: layout ctrl-netlist ctrl-cosim
+plots: $(BUILT)
 	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
 	  --at tone=$(PLOT_TONES) --out build/plots/response
 	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \

@@ -427,3 +427,20 @@ saving rested on 8 ms a time point for the filter without ``ctrl``, from a
 25-cycle run at tt of an earlier session (design review R33); in the runs
 above it is about 16.7 ms, and what makes the difference was not found.
 ``ci_time`` stays on the pending list with these figures.
+
+Load rows in 0.5 um fingers
+---------------------------
+
+With the first-stage loads redrawn in 0.5 um fingers for the noise (see
+In-band noise of the complete estimate), the layout script still put the
+met2 bars of ``an`` and ``ap`` 0.5 um either side of each load row's
+centre, which is off the 0.25 um half-width of the new source and drain
+strips. ``layout/ota.tcl`` now runs a met1 strip from each drain to its
+bar: the via next to the gate bar sits on the strip as close as met1
+spacing allows and the other on a stub past the ring, and the bottom row's
+``an`` bar shares the via of the output gate feed, since a via just above
+it left a met1 notch on that track. The planted via fault
+``tests/faults/pair_an_via_missing.patch`` moved with the lines it
+changes. The drawn op-amp then passed ``signoff run signoff/ota.toml``
+(DRC, LVS, extraction and its fault) and ``make klayout-lvs`` on
+2026-12-24.

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -37,23 +36,24 @@ meas tran ready_high max v(ready)
 
 @pytest.fixture(scope="module")
 def run_folder(tmp_path_factory):
+    # the library that every whole-filter bench loads, built by its own make target
+    subprocess.run(["make", "-s", "ctrl-cosim"], cwd=ROOT, stdin=subprocess.DEVNULL,
+                   capture_output=True, check=True)
+    assert (ROOT / "build/ctrl_cosim/ctrl_cosim.so").stat().st_size > 0
     folder = tmp_path_factory.mktemp("cosim")
-    library = folder / "build" / "ctrl_cosim"
-    library.mkdir(parents=True)
-    shutil.copy(ROOT / "rtl/ctrl_cosim.sv", library / "ctrl_cosim.v")
-    subprocess.run(["ngspice", "-b", "--", "vlnggen", "--build-jobs", "1", "ctrl_cosim.v",
-                    str(ROOT / "rtl/ctrl.sv")], cwd=library, stdin=subprocess.DEVNULL,
-                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, check=True)
-    assert (library / "ctrl_cosim.so").stat().st_size > 0
-    include = (ROOT / "benches/ctrl_cosim.inc").read_text().replace("$ROOT", str(folder))
-    (folder / "ctrl_cosim.inc").write_text(include)
+    write_deck(folder, str(ROOT))
     return folder
 
 
-def simulate(folder):
+def write_deck(folder, root):
+    include = (ROOT / "benches/ctrl_cosim.inc").read_text().replace("$ROOT", root)
+    (folder / "ctrl_cosim.inc").write_text(include)
     (folder / "run.sp").write_text(DECK.format(
         half=PERIOD / 2 - 2e-9, period=PERIOD, request=REQUEST, request_end=REQUEST + 2e-9,
         release=RELEASE, release_end=RELEASE + 2e-9))
+
+
+def simulate(folder):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -72,12 +72,8 @@ def test_counts_and_levels_through_the_bridges(run_folder):
     assert figures["ready_high"] == pytest.approx(1.62, abs=0.01)
 
 
-def test_a_missing_library_is_reported(run_folder, tmp_path):
-    include = (run_folder / "ctrl_cosim.inc").read_text().replace(str(run_folder), str(tmp_path / "no_library"))
-    (tmp_path / "ctrl_cosim.inc").write_text(include)
-    (tmp_path / "run.sp").write_text(DECK.format(
-        half=PERIOD / 2 - 2e-9, period=PERIOD, request=REQUEST, request_end=REQUEST + 2e-9,
-        release=RELEASE, release_end=RELEASE + 2e-9))
+def test_a_missing_library_is_reported(tmp_path):
+    write_deck(tmp_path, str(tmp_path / "no_library"))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True)
     assert "d_cosim failed" in done.stdout + done.stderr

@@ -107,7 +107,11 @@ DRC, LVS, extraction and its DC gain from `benches/ota_open.sp`.
 
 The layout is 134.4 x 93.3 um, and signoff measured 12,529 um2 in the `.ci/run`
 of commit a9189e2, with the loads in 0.5 um fingers. Its picture is `doc/ota_layout.png`, made by
-`make layout-png` (`tools/layout_png.py`).
+`make layout-png` (`tools/layout_png.py`). Its paired nets are not yet
+equal in wiring capacitance: `signoff extract signoff/ota.toml ota` of commit
+02fd949 gave inp 26.0 fF against inn 20.6 fF and an 68.5 fF against ap
+61.4 fF, with outp/outn, zp/zn and senp/senn within 1.5 %; design review
+R27 is open for it (`signoff/pending`).
 
 ![op-amp layout](doc/ota_layout.png)
 
