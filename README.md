@@ -186,7 +186,9 @@ builds `ctrl` as kit cells and as a co-simulation library. On a fresh clone
 of commit a9189e2 with an empty HOME, `make sim` took 2,133 s on 8 cores
 with its default of 4 runs at a time, while `make plots` shared the machine;
 `make test` is what `.ci/run` runs
-(5,677 s, see Results).
+(5,677 s, see Results). The `.ci/run` of commit e87965f on a clean clone
+with an empty HOME ended SIGNOFF PASS for both configurations in 5,346 s
+on 8 cores.
 
 The project needs the `signoff` command, which judges every bench against
 the specification's limits and the project's own rows. Only a run whose
