@@ -5,7 +5,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LVS := $(PDK_ROOT)/sky130A/libs.tech/klayout/lvs/run_lvs.py
 
-.PHONY: install test pytest caps pending layout layout-png klayout-lvs noise sim plots crossings signoff clean
+.PHONY: install test pytest caps pending layout layout-png klayout-lvs noise sim plots thd-sweep crossings signoff clean
 
 include flow/ctrl/ctrl.mk
 
@@ -84,6 +84,28 @@ ifeq ($(PLOT_STEPS),)
 else
 	$(PYTHON) tools/datasheet_plots.py build/plots doc --steps $(PLOT_STEPS)
 endif
+
+# transistor THD at 0.25 fc in the wide range, tt and ss_cold, outside CI: from 1 Vpp
+# differential output past the model's 1 % point, 0.1 V of differential peak apart there;
+# each amplitude is one input's peak, half the differential. make -j2 thd-sweep runs both
+# corners side by side on THD_CORES each, and the record keeps every run, misses too.
+THD_CORES ?= 3
+THD_CORNERS := tt ss_cold
+THD_AMPLITUDES_tt := 0.25,0.4,0.5,0.575,0.65,0.7,0.75,0.8,0.85,0.9,0.95,1.0
+THD_AMPLITUDES_ss_cold := 0.25,0.35,0.45,0.5,0.55,0.6,0.65,0.7,0.75,0.8,0.85,0.9
+
+define thd_run
+.PHONY: thd-sweep/$(1)
+thd-sweep/$(1): $(BUILT)
+	@mkdir -p build/thd_sweep
+	signoff sim benches/datasheet.toml tone_wide --corner $(1) --samples 0 -j $(THD_CORES) \
+	  --at amplitude=$$(THD_AMPLITUDES_$(1)) --out build/thd_sweep/$(1) \
+	  || echo "thd-sweep: signoff sim at $(1) ended with an error; the record lists its runs"
+endef
+$(foreach corner,$(THD_CORNERS),$(eval $(call thd_run,$(corner))))
+
+thd-sweep: $(foreach corner,$(THD_CORNERS),thd-sweep/$(corner))
+	$(PYTHON) tools/thd_sweep.py build/thd_sweep doc/thd_sweep.csv $(THD_CORNERS)
 
 # shortest block benches where the ranges cross, outside CI
 CROSSING_BENCHES := clkgen_check bias_check vref_check opamp pass_wide
