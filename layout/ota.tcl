@@ -95,7 +95,7 @@ mos load_bottom sky130_fd_pr__nfet_01v8 $X0 0.88 0.5 8 12 t
 mos load_top sky130_fd_pr__nfet_01v8 $X0 2.64 0.5 8 12 b
 
 # input pair in its tail well: ABBA over BAAB, dummy at each end
-mos pair_bottom sky130_fd_pr__pfet_01v8_lvt $X0 12.0 5 2 10 tb viagl 80 viagr 80
+mos pair_bottom sky130_fd_pr__pfet_01v8_lvt $X0 11.0 5 2 10 tb viagl 80 viagr 80
 mos pair_top sky130_fd_pr__pfet_01v8_lvt $X0 18.66 5 2 10 tb viagl 80 viagr 80
 
 # tail halves
@@ -233,15 +233,17 @@ proc stub {name k side y} {
 
 # tracks and bus lines
 set an_x 14.1
-set vbn_x 14.9
 set ap_x [expr {2 * $X0 - $an_x}]
+set x_an_join 53.2
+set x_ap_join [expr {2 * $X0 - $x_an_join}]
+set y_rz 33.8
 set y_vdd 22.45
 set y_ib 23.1
 set y_vbn2 23.7
 set y_vbp2 24.3
 set y_vbn 24.9
 set y_vbcm 25.55
-set y_vss -1.7
+set y_vss -2.4
 
 # first-stage loads
 set load_bottom_nets {vss vss an vss ap vss vbn vss ap vss an vss vss}
@@ -279,7 +281,6 @@ foreach name {load_bottom load_top} side {s n} pads {t b} {
 }
 rect m1 [expr {[gate_x load_bottom 2] - [dev_get load_bottom half]}] [expr {[pad_top load_bottom] - 0.115}] \
     [expr {[gate_x load_bottom 11] + [dev_get load_bottom half]}] [expr {[pad_bottom load_top] + 0.115}]
-hbar m1 [expr {$vbn_x - 0.15}] [gate_x load_bottom 2] [ring load_bottom n] 0.4
 foreach j {1 3 5 7 9 11} {
     mcon_at [strip_x load_bottom $j] 0
     vbar m1 [strip_x load_bottom $j] $y_vss 0 0.3
@@ -289,12 +290,12 @@ foreach j {1 3 5 7 9 11} {
 # input pair: A = xp1 (inp, an), B = xp2 (inn, ap)
 set pair_top_nets {tail tail an tail ap tail ap tail an tail tail}
 set pair_bottom_nets {tail tail ap tail an tail an tail ap tail tail}
-set y_bar(pair_top,an) 20.5
+set y_bar(pair_top,an) [expr {[dev_get pair_top y] + 1.84}]
 set y_bar(pair_top,tail) [dev_get pair_top y]
-set y_bar(pair_top,ap) 16.8
-set y_bar(pair_bottom,ap) 13.9
+set y_bar(pair_top,ap) [expr {[dev_get pair_top y] - 1.86}]
+set y_bar(pair_bottom,ap) [expr {[dev_get pair_bottom y] + 1.9}]
 set y_bar(pair_bottom,tail) [dev_get pair_bottom y]
-set y_bar(pair_bottom,an) 10.1
+set y_bar(pair_bottom,an) [expr {[dev_get pair_bottom y] - 1.9}]
 foreach name {pair_top pair_bottom} {
     set nets [set ${name}_nets]
     for {set j 0} {$j <= 10} {incr j} {
@@ -303,24 +304,40 @@ foreach name {pair_top pair_bottom} {
     foreach k {1 10} j {0 10} { dummy $name $k $j [expr {$name eq "pair_top" ? "t" : "b"}] }
     via1_at [ring $name w] $y_bar($name,tail)
     via1_at [ring $name e] $y_bar($name,tail)
-    hbar m2 $an_x [strip_x $name [lindex [lsearch -all $nets an] end]] $y_bar($name,an) 0.36
-    hbar m2 [strip_x $name [lsearch $nets ap]] $ap_x $y_bar($name,ap) 0.36
-    via1_at $an_x $y_bar($name,an)
-    via1_at $ap_x $y_bar($name,ap)
+    hbar m2 $x_an_join [strip_x $name [lindex [lsearch -all $nets an] end]] $y_bar($name,an) 0.36
+    hbar m2 [strip_x $name [lsearch $nets ap]] $x_ap_join $y_bar($name,ap) 0.36
+    via2_at $x_an_join $y_bar($name,an)
+    via2_at $x_ap_join $y_bar($name,ap)
 }
 hbar m2 [ring pair_bottom w] [ring pair_bottom e] $y_bar(pair_bottom,tail) 0.36
-set y_inn [ring pair_top s]
-set y_inp_top [ring pair_top n]
-set y_inp_bot [ring pair_bottom s]
-set x_inp 78.8
-foreach k {2 3 8 9} { stub pair_top $k t $y_inp_top; stub pair_bottom $k t $y_inn }
-foreach k {4 5 6 7} { stub pair_top $k b $y_inn; stub pair_bottom $k b $y_inp_bot }
-hbar m1 [expr {[gate_x pair_top 2] - [dev_get pair_top half]}] [expr {$x_inp + 0.2}] $y_inp_top 0.45
-hbar m1 [expr {[gate_x pair_bottom 4] - [dev_get pair_bottom half]}] [expr {$x_inp + 0.2}] $y_inp_bot 0.45
-vbar m1 $x_inp [expr {$y_inp_bot - 0.225}] [expr {$y_inp_top + 0.225}] 0.4
-hbar m1 [expr {[ring pair_top w] - 1.2}] [expr {[gate_x pair_bottom 9] + [dev_get pair_bottom half]}] $y_inn 0.45
-via1_at [expr {[ring pair_top w] - 1.0}] $y_inn
-hbar m2 [expr {[ring pair_top w] - 1.8}] [expr {[ring pair_top w] - 0.84}] $y_inn 0.4
+
+# gate bars between the rows, the inn side the inp side turned about the pair's centre:
+# inner gates on their pad bars, outer gates on a bar over their own row's ring, and
+# one m2 jump each across the other net's bar
+set y_inp [ring pair_top s]
+set y_inn [ring pair_bottom n]
+set x_inp_end [expr {$X0 + 12.5}]
+set x_inn_end [expr {2 * $X0 - $x_inp_end}]
+gates pair_top b 4 7
+gates pair_bottom t 4 7
+foreach k {2 3 8 9} { stub pair_top $k b $y_inp; stub pair_bottom $k t $y_inn }
+hbar m1 [expr {[gate_x pair_top 2] - 0.4}] $x_inp_end $y_inp 0.3
+hbar m1 $x_inn_end [expr {[gate_x pair_bottom 9] + 0.4}] $y_inn 0.3
+foreach name {pair_bottom pair_top} k {6 5} pad {t b} y [list $y_inp $y_inn] {
+    set x [gate_x $name $k]
+    set y_pad [expr {$pad eq "t" ? [pad_top $name] : [pad_bottom $name]}]
+    via1_at $x $y_pad
+    vbar m2 $x $y_pad $y 0.32
+    via1_at $x $y
+}
+rect nwell [expr {[ring pair_top w] - 0.265}] [ring pair_bottom n] [expr {[ring pair_top e] + 0.265}] [ring pair_top s]
+
+# the rows' rings no longer touch, so the bottom row's tail bar joins the top one on m3
+foreach x [list [ring pair_top w] [ring pair_top e]] {
+    via2_at $x $y_bar(pair_bottom,tail)
+    via2_at $x $y_bar(pair_top,tail)
+    vbar m3 $x $y_bar(pair_bottom,tail) $y_bar(pair_top,tail) 0.38
+}
 
 # tail halves: drains on the pair's tail bar, gates on ib
 foreach name {xpta xptb} {
@@ -351,9 +368,15 @@ foreach j {0 2 4 6 8} y [list $y_vbn2 $y_ib $y_vbn $y_vbn $y_vbcm] {
     strip m1 bias $j [expr {[diff_top bias] - 0.2}] $y
     strip_via bias $j $y
 }
-hbar m2 $vbn_x [strip_x bias 6] $y_vbn 0.36
-vbar m1 $vbn_x [expr {[ring load_bottom n] - 0.2}] $y_vbn 0.3
-via1_at $vbn_x $y_vbn
+
+# vbn reaches the load gates down the pair's centre line on m3, and its bus line runs on as
+# far to the right as the bias row reaches on the left, so that the an and ap risers each cross it
+set x_vbn_end [expr {2 * $X0 - [strip_x bias 4]}]
+hbar m2 [strip_x bias 4] $x_vbn_end $y_vbn 0.36
+via2_at $X0 $y_vbn
+vbar m3 $X0 [ring load_bottom n] $y_vbn 0.3
+via2_at $X0 [ring load_bottom n]
+via1_at $X0 [ring load_bottom n]
 set x_vbcm 34.0
 set x_vbcm_up 31.3
 hbar m2 $x_vbcm_up [strip_x bias 8] $y_vbcm 0.36
@@ -404,24 +427,46 @@ vbar m1 95.0 [ring load_top n] [ring stack_bottom s] 0.29
 
 # cmfb mirror: sources and dummies on vdd, cmd drains in the gate bar
 set mirror_nets {vdd vdd an vdd cmd vdd ap vdd ap vdd cmd vdd an vdd vdd}
-set y_bar(mirror,an) [expr {[dev_get mirror y] - 0.6}]
-set y_bar(mirror,ap) [expr {[dev_get mirror y] + 0.6}]
+set y_low [expr {[dev_get mirror y] - 0.6}]
+set y_high [expr {[dev_get mirror y] + 0.6}]
 set sources {}
 for {set j 0} {$j <= 14} {incr j} {
     switch [lindex $mirror_nets $j] {
         vdd { lappend sources $j }
         cmd { diode mirror t $j }
-        default { strip_via mirror $j $y_bar(mirror,[lindex $mirror_nets $j]) }
+        an { strip_via mirror $j [expr {$j < 7 ? $y_low : $y_high}] }
+        ap { strip_via mirror $j [expr {$j < 7 ? $y_high : $y_low}] }
     }
 }
 tie mirror s $sources
 dummy mirror 1 0 t
 dummy mirror 14 14 t
 gates mirror t 2 13
-hbar m2 $an_x [strip_x mirror 12] $y_bar(mirror,an) 0.36
-hbar m2 [strip_x mirror 6] $ap_x $y_bar(mirror,ap) 0.36
-via1_at $an_x $y_bar(mirror,an)
-via1_at $ap_x $y_bar(mirror,ap)
+
+# the an and ap bars swap heights at the centre, an on m2 and ap over it on m3, so that
+# each lies half near the bias lines below and half near the cmfb row above; both end
+# on their risers at the lower height
+set x_twist_an [expr {$X0 - 0.5}]
+set x_twist_left [expr {$X0 - 1.5}]
+set x_twist_right [expr {$X0 + 1.5}]
+hbar m2 [strip_x mirror 2] $x_twist_an $y_low 0.36
+vbar m2 $x_twist_an $y_low $y_high 0.36
+hbar m2 $x_twist_an [strip_x mirror 12] $y_high 0.36
+hbar m2 [strip_x mirror 2] $x_twist_left $y_high 0.36
+via2_at $x_twist_left $y_high
+hbar m3 $x_twist_left [expr {$x_twist_right + 0.15}] $y_high 0.3
+vbar m3 $x_twist_right $y_low $y_high 0.3
+via2_at $x_twist_right $y_low
+hbar m2 $x_twist_right [strip_x mirror 12] $y_low 0.36
+via2_at $x_an_join $y_low
+via2_at $x_ap_join $y_low
+
+# first-stage outputs: the pair and mirror bars meet on an m3 riser beside the pair, which
+# reaches its track through the nulling resistor's feed, clear of the bias row and the stacks
+foreach x [list $x_an_join $x_ap_join] {
+    vbar m3 $x $y_bar(pair_bottom,an) $y_rz 0.3
+    via2_at $x $y_rz
+}
 foreach x {39.0 93.0} {
     mcon_at $x [ring mirror s]
     vbar m1 $x $y_vdd [ring mirror s] 0.3
@@ -527,7 +572,6 @@ vbar m1 $an_x -0.5 34.5 0.3
 vbar m1 $ap_x -0.5 34.5 0.3
 
 # nulling resistors: an and ap below, zp and zn through a via stack to the top plates
-set y_rz 34.5
 foreach name {xrza xrzb} side {p n} {
     set x [mirror_x $side [expr {$X0 - 0.74}]]
     set edge [mirror_x $side [expr {$X0 - 1.48}]]
@@ -595,10 +639,15 @@ set y_ca 73.2
 set y_vcmo_local 73.8
 set x_ctrl 11.8
 set x_cb 12.9
-via1_at $x_ctrl $y_ctrl
-hbar m2 $x_ctrl [expr {[gate_x xnc 4] - 1.0}] $y_ctrl 0.36
-vbar m1 $x_ctrl $y_ctrl $y_ctrl_local 0.3
-via1_at $x_ctrl $y_ctrl_local
+
+# ctrl crosses both tracks and rises on both sides, so that an and ap see it alike
+hbar m2 $x_ctrl [mirror_x n $x_ctrl] $y_ctrl 0.36
+foreach side {p n} {
+    set x [mirror_x $side $x_ctrl]
+    via1_at $x $y_ctrl
+    vbar m1 $x $y_ctrl $y_ctrl_local 0.3
+    via1_at $x $y_ctrl_local
+}
 
 # switch groups, the c4 group mirrored: strips up to local lines, gates down to the bus
 foreach side {p n} c {3 4} {
@@ -664,8 +713,8 @@ foreach side {p n} c {3 4} {
 
 # ports in the subcircuit's order, then the inner nets that benches reach
 set pins [list \
-    inp m1 $x_inp [dev_get pair_top y] \
-    inn m2 [expr {[ring pair_top w] - 1.5}] $y_inn \
+    inp m1 [expr {$x_inp_end - 0.2}] $y_inp \
+    inn m1 [expr {$x_inn_end + 0.2}] $y_inn \
     outp m1 [mirror_x p -0.2] 12.0 \
     outn m1 [mirror_x n -0.2] 12.0 \
     senp m2 40.0 $y_senp \
@@ -682,8 +731,8 @@ set index 0
 foreach {net layer x y} $pins { name_net $net $layer $x $y [incr index] }
 
 foreach {net layer x y} [list \
-    an m2 40.0 $y_bar(pair_bottom,an) \
-    ap m2 92.0 $y_bar(pair_bottom,ap) \
+    an m2 40.0 $y_rz \
+    ap m2 92.0 $y_rz \
     bn m1 [dev_get xpp x] 4.6 \
     bp m1 [dev_get xpn x] 4.6 \
     tail m2 [expr {[ring pair_top w] - 0.6}] $y_bar(pair_top,tail) \
