@@ -108,7 +108,7 @@ thd-sweep: $(foreach corner,$(THD_CORNERS),thd-sweep/$(corner))
 	$(PYTHON) tools/thd_sweep.py build/thd_sweep doc/thd_sweep.csv $(THD_CORNERS)
 
 # shortest block benches where the ranges cross, outside CI
-CROSSING_BENCHES := clkgen_check bias_check vref_check opamp pass_wide
+CROSSING_BENCHES := clkgen_check bias_check vref_check opamp pass_wide loop_wide loop_narrow startup ota_rail_start
 CROSSING_NAMES := ss_hot ff_low ff_cold ss_rc_low ff_rc_high
 CROSSING_ss_hot := $(CONFIG) --corner ss_cold --at temp=85
 CROSSING_ff_low := $(CONFIG) --corner ff_hot --at vdd=1.62

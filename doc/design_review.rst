@@ -5,7 +5,7 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and again later by reading the plan against the
 specification. The drawn op-amp, the model and the control logic were
 reviewed the same way before they were built (R15 to R23), and the built
-filter in a third round (R24 to R31), of which R26 to R28 are still open and
+filter in a third round (R24 to R31), of which R26 and R28 are still open and
 planned as the next piece of work. R32 and R33 were found by runs once the
 model and the logic were built. Each fault below
 was shown by a failing case, and the plan was fixed before the circuits were
@@ -269,8 +269,18 @@ names the bench, row or test that covers the case.
      - serious
      - The drawn op-amp's inputs and first-stage outputs carry unequal
        wiring, so supply and input common mode reach the differential output.
-     - Open, planned: mirrored input routes and first-stage neighbours.
-     - Pending row ``r27_layout_symmetry``.
+     - Both inputs' gate bars lie between the pair's rows, one the other
+       turned about the pair's centre. The an and ap bars of the pair and
+       the CMFB mirror meet on met3 risers beside the pair, which reach
+       their tracks through the nulling resistors' feeds, so neither
+       crosses the bias row or the class-AB stacks. vbn runs down the
+       centre line, ctrl crosses both tracks, and the mirror's bars have
+       equal lengths and swap heights at the centre. The extraction of
+       commit a000588 gave inp 20.91 against inn 20.88 fF and an 62.06
+       against ap 61.15 fF.
+     - ``supply_rejection`` and ``common_rejection`` in
+       ``signoff/ota.toml`` (``benches/ota_rejection.sp``) at every
+       corner; the README's table of paired-net wiring.
    * - R28
      - serious
      - The crossings record was made on an older circuit.

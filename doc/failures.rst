@@ -444,3 +444,29 @@ it left a met1 notch on that track. The planted via fault
 changes. The drawn op-amp then passed ``signoff run signoff/ota.toml``
 (DRC, LVS, extraction and its fault) and ``make klayout-lvs`` on
 2026-12-24.
+
+Pair rows apart
+---------------
+
+To put both inputs' gate bars between the pair's rows (design review R27),
+the bottom row moved 1 um down, and the two rows' rings no longer touched.
+The bottom row's sources then reached the tail only through the n-well,
+which ``signoff run signoff/ota.toml`` reported as an open source at
+(57.985, 11) while Netgen still matched. Both rows' tail bars now join on
+met3 over the ring sides, and an n-well strip fills the gap between the
+rows, whose notch had broken nwell.2a and hvi.5.
+
+First-stage outputs to their tracks
+-----------------------------------
+
+The first cut of the symmetric routing took the an and ap risers beside the
+pair down to a met2 line under the pair and out to their tracks. In the
+extraction of that layout an had 63.45 fF against 60.84 fF on ap (4.1 %),
+3.5 fF of it to vss: ap's line ran over ap's own load bar, which shielded
+part of that bar from the substrate, while an's ran over open substrate and
+the other half of the ap bar. The bottom load row's an bar, 0.77 um from the
+vss bus, gave another 1.2 fF. The risers now reach their tracks through the
+nulling resistors' feeds, which both nets already had, and the vss bus
+moved 0.7 um down, which gave 62.06 against 61.15 fF (1.5 %). Those feeds
+moved from 34.5 to 33.8 um, since a riser that ended at 34.5 um came within
+1.2 um of a Miller capacitor's bottom plate (capm.2b, capm.11).

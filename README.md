@@ -90,28 +90,45 @@ Blocks
 
 The op-amp is drawn. `layout/ota.tcl` is a Magic script that places the
 kit's own device generators on a fixed grid, wires them on li, met1 and
-met2 (met3 and met4 at the capacitors) and writes `build/layout/ota.gds`.
-Every row whose cell is `ota` simulates the netlist extracted from it
-(capacitance only), and `signoff/ota.toml` judges the drawn op-amp alone:
-DRC, LVS, extraction and its DC gain from `benches/ota_open.sp`.
+met2 (met3 for the first-stage risers and vbn, met3 and met4 at the
+capacitors) and writes `build/layout/ota.gds`. Every row whose cell is
+`ota` simulates the netlist extracted from it (capacitance only), and
+`signoff/ota.toml` judges the drawn op-amp alone: DRC, LVS, extraction,
+its DC gain from `benches/ota_open.sp`, and its rejection of the supply and
+the input common mode in closed loop from `benches/ota_rejection.sp`.
 
 | Region | Devices | Matching |
 |---|---|---|
-| centre, own n-well on tail | input pair, 2 x 8 fingers of 5/2 um | two rows, ABBA over BAAB in two-finger units, a dummy at each row end |
+| centre, own n-well on tail | input pair, 2 x 8 fingers of 5/2 um | two rows, ABBA over BAAB in two-finger units, a dummy at each row end; every input and first-stage output route of one side is the other side's turned about the pair's centre |
 | beside the pair, vdd well | tail halves, bias copies of ib | bias copies in one row |
 | bottom | first-stage loads and their reference, 8 + 8 + 4 fingers of 0.5/8 um | two rows, A B R B A over B A R A B, dummies at the ends |
-| above the bias bus | CMFB mirror, CMFB nfet and replica | mirror interdigitated with its diode, dummies at the ends |
+| above the bias bus | CMFB mirror, CMFB nfet and replica | mirror interdigitated with its diode, dummies at the ends; the an and ap bars swap heights at the centre |
 | left and right edges | output pairs with their floating sources beside the output pfets | mirrored about the centre |
-| middle | Miller capacitors, nulling resistors | side by side, same orientation |
+| middle | Miller capacitors, nulling resistors | side by side, the left capacitor mirrored so that both top plates face the resistors |
 | top | DCMFB capacitors C3, C1 C2 C1 C2 C1 C2, C4 | C1 and C2 interleaved |
 
-The layout is 134.4 x 93.3 um, and signoff measured 12,529 um2 in the `.ci/run`
-of commit a9189e2, with the loads in 0.5 um fingers. Its picture is `doc/ota_layout.png`, made by
-`make layout-png` (`tools/layout_png.py`). Its paired nets are not yet
-equal in wiring capacitance: `signoff extract signoff/ota.toml ota` of commit
-02fd949 gave inp 26.0 fF against inn 20.6 fF and an 68.5 fF against ap
-61.4 fF, with outp/outn, zp/zn and senp/senn within 1.5 %; design review
-R27 is open for it (`signoff/pending`).
+The pair's gate bars lie between its two rows, away from the supply lines:
+each row's inner gates on their own pad bar, its outer gates on a bar over
+the row's ring, with one met2 jump for each input across the other's bar.
+The an and ap bars of the pair and the CMFB mirror meet on a met3 riser
+beside the pair, which reaches its track through the nulling resistor's
+feed, so neither crosses the bias row or the class-AB stacks. vbn reaches
+the load gates down the pair's centre line, and ctrl crosses both tracks.
+The table gives the wiring capacitance of each paired net, the sum of every
+wiring capacitor on it, from `signoff extract signoff/ota.toml ota` of
+commit a000588, read by `tools/pair_wiring.py`.
+
+| Pair | Plus (fF) | Minus (fF) | Difference |
+|---|---|---|---|
+| inp/inn | 20.91 | 20.88 | 0.1 % |
+| an/ap | 62.06 | 61.15 | 1.5 % |
+| bn/bp | 22.93 | 23.00 | 0.3 % |
+| outp/outn | 117.06 | 117.31 | 0.2 % |
+| zp/zn | 84.13 | 84.13 | 0.0 % |
+| senp/senn | 54.35 | 53.57 | 1.4 % |
+
+The layout is 134.4 x 93.9 um, and signoff measured 12,623 um2. Its picture
+is `doc/ota_layout.png`, made by `make layout-png` (`tools/layout_png.py`).
 
 ![op-amp layout](doc/ota_layout.png)
 
