@@ -120,7 +120,7 @@ CROSSING_ff_rc_high := benches/crossings.toml --corner ff_rc_high
 # leaves a mark instead and the others go on, and the target fails at the end on any mark
 define crossing_run
 .PHONY: crossing/$(1)/$(2)
-crossing/$(1)/$(2): ctrl-cosim
+crossing/$(1)/$(2): $(BUILT)
 	@mkdir -p build/crossings
 	@rm -f build/crossings/$(1)_$(2).failed
 	signoff sim $$(CROSSING_$(2)) $(1) --samples 0 -j 1 --out build/crossings/$(1)_$(2) \
