@@ -65,21 +65,21 @@ sim: install $(BUILT)
 	signoff sim $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --samples 0 -j $(SIM_CORES) --out build/sim; \
 	  status=$$?; cat build/sim/spec/table.md; exit $$status
 
-# datasheet curves from their own runs at tt, outside CI; PLOT_STEPS=build/signoff/ladder
-# takes the start-up, range-step and op-amp records of the last make signoff instead
+# datasheet curves from their own runs, outside CI; the THD curve's transistor points come from
+# the record of make thd-sweep. PLOT_STEPS=build/signoff/ladder takes the start-up, range-step
+# and model records of the last make signoff instead
 PLOT_CORES ?= 4
 PLOT_STEPS ?=
 PLOT_TONES := 5000,15000,20000,25000,40000,45000,50000,80000,160000
-PLOT_AMPLITUDES := 0.1,0.25,0.4,0.5
 
 plots: $(BUILT)
 	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
 	  --at tone=$(PLOT_TONES) --out build/plots/response
-	signoff sim benches/datasheet.toml tone_wide --corner tt --samples 0 -j $(PLOT_CORES) \
-	  --at amplitude=$(PLOT_AMPLITUDES) --out build/plots/thd
 ifeq ($(PLOT_STEPS),)
-	signoff sim benches/datasheet.toml startup range_step model_wide --corner tt --samples 0 \
+	signoff sim benches/datasheet.toml startup range_step --corner tt --samples 0 \
 	  -j $(PLOT_CORES) --out build/plots/steps
+	signoff sim benches/datasheet.toml model_wide --corner tt,ss_cold --samples 0 \
+	  -j $(PLOT_CORES) --out build/plots/model
 	$(PYTHON) tools/datasheet_plots.py build/plots doc
 else
 	$(PYTHON) tools/datasheet_plots.py build/plots doc --steps $(PLOT_STEPS)

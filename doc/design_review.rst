@@ -5,7 +5,7 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and again later by reading the plan against the
 specification. The drawn op-amp, the model and the control logic were
 reviewed the same way before they were built (R15 to R23), and the built
-filter in a third round (R24 to R31), of which R26 and R28 are still open and
+filter in a third round (R24 to R31), of which R28 is still open and
 planned as the next piece of work. R32 and R33 were found by runs once the
 model and the logic were built. Each fault below
 was shown by a failing case, and the plan was fixed before the circuits were
@@ -262,9 +262,21 @@ names the bench, row or test that covers the case.
      - serious
      - The model's output limit rests on a DC sweep that no transistor run
        checks.
-     - Open, planned: the swing from a settling op-amp block run, and a
-       transistor THD sweep to the 1 % point.
-     - Pending row ``r26_output_limit``.
+     - The swing and the limit's shape come from one transient of the
+       extracted op-amp as a unity-gain inverter with its in-filter load
+       (2 pF + 6 pF a side, CMFB clocked): a staircase of 20 mV stairs,
+       each read where the model ends its half period. The swing is the
+       largest stair that settles within 1 %, and the model interpolates
+       the table of settled against ideal level in place of a hand-set
+       order. Stairs stand in for steps from rest, since the model's slew
+       term already holds a large step, and in the filter an integrator
+       moves in small steps near its peak. ``make thd-sweep`` of commit
+       95318c5 put the whole filter's 1 % point at 1.838 V peak
+       differential at tt and 1.653 V at ss_cold, and the model puts it at
+       1.806 and 1.638 V, within 1.7 %, so the model was not changed further.
+     - ``model_wide`` and ``model_narrow`` at every corner, with the
+       staircase run; ``doc/thd_sweep.csv`` and the THD curve of the
+       datasheet.
    * - R27
      - serious
      - The drawn op-amp's inputs and first-stage outputs carry unequal

@@ -16,17 +16,26 @@ module ladder_model #(
   parameter int CD3 = 2,
   parameter int CC31 = 2,
   // op-amp figures of each range, defaults from the extracted op-amp at tt;
-  // slew per side, swing as a differential level
+  // slew per side
   parameter real GAIN_WIDE = 3718.0,
   parameter real GAIN_NARROW = 2589.0,
   parameter real GBW_WIDE = 2.494e6,
   parameter real GBW_NARROW = 0.634e6,
   parameter real SLEW_WIDE = 0.855e6,
   parameter real SLEW_NARROW = 0.248e6,
-  parameter real SWING_WIDE = 1.792,
-  parameter real SWING_NARROW = 1.793,
   parameter real PERIOD_WIDE = 1.5625e-6,
-  parameter real PERIOD_NARROW = 6.25e-6
+  parameter real PERIOD_NARROW = 6.25e-6,
+  // output limit of each range: pairs of ideal and settled differential level
+  // in microvolts, rising in the ideal level, first pair foremost; the defaults
+  // are a hard limit at 1.8 V
+  parameter int LIMIT_POINTS_WIDE = 4,
+  parameter int LIMIT_POINTS_NARROW = 4,
+  parameter bit [64*LIMIT_POINTS_WIDE-1:0] LIMIT_WIDE = {
+    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
+    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000},
+  parameter bit [64*LIMIT_POINTS_NARROW-1:0] LIMIT_NARROW = {
+    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
+    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000}
 ) (
   input logic clk,
   input logic rst_n,
@@ -40,9 +49,8 @@ module ladder_model #(
   // two non-overlap gaps and the delayed-phase offset are lost from every half period
   localparam real LOST_TIME = 25e-9;
 
-  // 2^(-1/69) = 0.990, so the limit loses 1 % at the swing, as the inverter that
-  // measures the swing does, and less than 1e-22 of the level at half the swing
-  localparam real LIMIT_ORDER = 69.0;
+  localparam int IDEAL = 0;
+  localparam int SETTLED = 1;
 
   // summing-node capacitors in each integrating phase
   localparam real SUM1 = CIN + CD1 + C21 + CC13;
@@ -58,7 +66,7 @@ module ladder_model #(
 
   real u1, u2, u3;
   real next1, next2, next3;
-  real range_gain, range_gbw, range_slew, range_swing, range_settle;
+  real range_gain, range_gbw, range_slew, range_settle;
   real charge1, charge3, step1, step2, step3;
 
   function automatic real magnitude(input real value);
@@ -84,38 +92,56 @@ module ladder_model #(
     return step - (step < 0.0 ? -linear_range : linear_range) * $exp(-(settle_time - slew_time) / tau);
   endfunction
 
-  // u / (1 + |u/swing|^p)^(1/p) on the differential level, taken the other way
-  // round past the swing so that a large level cannot overflow
-  function automatic real limited(input real level, input real swing);
-    real ratio;
-    ratio = magnitude(level) / swing;
-    if (ratio <= 1.0)
-      return level / $pow(1.0 + $pow(ratio, LIMIT_ORDER), 1.0 / LIMIT_ORDER);
-    return (level < 0.0 ? -swing : swing) / $pow(1.0 + $pow(ratio, -LIMIT_ORDER), 1.0 / LIMIT_ORDER);
+  real wide_ideal [LIMIT_POINTS_WIDE], wide_settled [LIMIT_POINTS_WIDE];
+  real narrow_ideal [LIMIT_POINTS_NARROW], narrow_settled [LIMIT_POINTS_NARROW];
+
+  function automatic real microvolts(input bit [31:0] word);
+    return 1e-6 * $signed(word);
   endfunction
 
-  always @* begin
-    range_gain = range ? GAIN_WIDE : GAIN_NARROW;
-    range_gbw = range ? GBW_WIDE : GBW_NARROW;
-    range_slew = range ? SLEW_WIDE : SLEW_NARROW;
-    range_swing = range ? SWING_WIDE : SWING_NARROW;
-    range_settle = (range ? PERIOD_WIDE : PERIOD_NARROW) / 2.0 - LOST_TIME;
-
-    // phase 1: integrators 1 and 3
-    charge1 = CIN * vin - CD1 * u1 - C21 * u2;
-    charge3 = C23 * u2 - CD3 * u3;
-    step1 = (CI3 * charge1 + CC13 * charge3) / COUPLED;
-    step3 = (CI1 * charge3 + CC31 * charge1) / COUPLED;
-    next1 = limited(u1 + settled(kept(step1, BETA1, range_gain), BETA1,
-                                 range_gbw, range_slew, range_settle), range_swing);
-    next3 = limited(u3 + settled(kept(step3, BETA3, range_gain), BETA3,
-                                 range_gbw, range_slew, range_settle), range_swing);
-
-    // phase 2: integrator 2 from the new u1 and u3
-    step2 = (C12 * next1 - C32 * next3) / CI2;
-    next2 = limited(u2 + settled(kept(step2, BETA2, range_gain), BETA2,
-                                 range_gbw, range_slew, range_settle), range_swing);
+  // unpacked once at time 0, since every select from a packed table copies
+  // all of it; the first clock edge comes later
+  initial begin
+    for (int k = 0; k < LIMIT_POINTS_WIDE; k++) begin
+      wide_ideal[k] = microvolts(LIMIT_WIDE[64 * (LIMIT_POINTS_WIDE - 1 - k) + 32 +: 32]);
+      wide_settled[k] = microvolts(LIMIT_WIDE[64 * (LIMIT_POINTS_WIDE - 1 - k) +: 32]);
+    end
+    for (int k = 0; k < LIMIT_POINTS_NARROW; k++) begin
+      narrow_ideal[k] = microvolts(LIMIT_NARROW[64 * (LIMIT_POINTS_NARROW - 1 - k) + 32 +: 32]);
+      narrow_settled[k] = microvolts(LIMIT_NARROW[64 * (LIMIT_POINTS_NARROW - 1 - k) +: 32]);
+    end
   end
+
+  function automatic real limit_point(input logic wide, input int k, input int column);
+    if (wide)
+      return column == IDEAL ? wide_ideal[k] : wide_settled[k];
+    return column == IDEAL ? narrow_ideal[k] : narrow_settled[k];
+  endfunction
+
+  // settled level for an ideal differential level, linear between the pairs
+  // of the range's table and held at the outermost settled level past its ends
+  function automatic real limited(input real level, input logic wide);
+    int low, high, middle;
+    real ideal_low, ideal_high, settled_low, settled_high;
+    low = 0;
+    high = (wide ? LIMIT_POINTS_WIDE : LIMIT_POINTS_NARROW) - 1;
+    if (level <= limit_point(wide, low, IDEAL))
+      return limit_point(wide, low, SETTLED);
+    if (level >= limit_point(wide, high, IDEAL))
+      return limit_point(wide, high, SETTLED);
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (level < limit_point(wide, middle, IDEAL))
+        high = middle;
+      else
+        low = middle;
+    end
+    ideal_low = limit_point(wide, low, IDEAL);
+    ideal_high = limit_point(wide, high, IDEAL);
+    settled_low = limit_point(wide, low, SETTLED);
+    settled_high = limit_point(wide, high, SETTLED);
+    return settled_low + (settled_high - settled_low) * (level - ideal_low) / (ideal_high - ideal_low);
+  endfunction
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -123,6 +149,26 @@ module ladder_model #(
       u2 <= 0.0;
       u3 <= 0.0;
     end else begin
+      range_gain = range ? GAIN_WIDE : GAIN_NARROW;
+      range_gbw = range ? GBW_WIDE : GBW_NARROW;
+      range_slew = range ? SLEW_WIDE : SLEW_NARROW;
+      range_settle = (range ? PERIOD_WIDE : PERIOD_NARROW) / 2.0 - LOST_TIME;
+
+      // phase 1: integrators 1 and 3
+      charge1 = CIN * vin - CD1 * u1 - C21 * u2;
+      charge3 = C23 * u2 - CD3 * u3;
+      step1 = (CI3 * charge1 + CC13 * charge3) / COUPLED;
+      step3 = (CI1 * charge3 + CC31 * charge1) / COUPLED;
+      next1 = limited(u1 + settled(kept(step1, BETA1, range_gain), BETA1,
+                                   range_gbw, range_slew, range_settle), range);
+      next3 = limited(u3 + settled(kept(step3, BETA3, range_gain), BETA3,
+                                   range_gbw, range_slew, range_settle), range);
+
+      // phase 2: integrator 2 from the new u1 and u3
+      step2 = (C12 * next1 - C32 * next3) / CI2;
+      next2 = limited(u2 + settled(kept(step2, BETA2, range_gain), BETA2,
+                                   range_gbw, range_slew, range_settle), range);
+
       u1 <= next1;
       u2 <= next2;
       u3 <= next3;

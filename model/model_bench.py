@@ -65,16 +65,46 @@ class BenchError(Exception):
 
 # model build and run
 
+def limit_literal(table):
+    """The output limit's pairs of ideal and settled level as the model's packed microvolts."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise BenchError("the output limit is not a table of at least two pairs of finite levels")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError("the output limit does not rise in its ideal level")
+    microvolts = np.rint(table * 1e6).astype(np.int64)
+    if np.any(np.abs(microvolts) >= 2 ** 31):
+        raise BenchError("the output limit holds a level past 2147 V")
+    words = "".join(f"{int(value) & 0xFFFFFFFF:08x}" for value in microvolts.ravel())
+    return len(table), f"{64 * len(table)}'h{words}"
+
+
 def parameters(counts, opamp, range_name):
     values = {COUNT_PARAMETERS[name]: int(counts[name]) for name in ladder_caps.NAMES}
     suffix = SUFFIX[range_name]
-    for key in ("gain", "gbw", "slew", "swing"):
+    for key in ("gain", "gbw", "slew"):
         values[f"{key.upper()}_{suffix}"] = float(opamp[key])
+    values[f"LIMIT_POINTS_{suffix}"], values[f"LIMIT_{suffix}"] = limit_literal(opamp["limit"])
     return values
 
 
 def parameter_text(value):
-    return str(value) if isinstance(value, int) else repr(float(value))
+    if isinstance(value, (int, str)):
+        return str(value)
+    return repr(float(value))
+
+
+def opamp_lines(opamp):
+    """The op-amp figures and output limit as the log gives them and the datasheet plots read them."""
+    microvolts = np.rint(np.asarray(opamp["limit"], dtype=float) * 1e6).astype(np.int64)
+    return [
+        f"# model: A {20 * math.log10(opamp['gain']):.2f} dB ({opamp['gain']:.1f} V/V), "
+        f"GBW {opamp['gbw'] / 1e6:.4f} MHz into 2 pF + 6 pF, slew {opamp['slew'] / 1e6:.4f} V/us per side, "
+        f"swing {opamp['swing']:.4f} V differential, the largest stair of a gain-of-one inverter into "
+        f"2 pF + 6 pF that settles to 1 % in a half period",
+        "# model: output limit, ideal:settled V differential from the settling staircase: "
+        + " ".join(f"{ideal / 1e6:.6f}:{settled / 1e6:.6f}" for ideal, settled in microvolts),
+    ]
 
 
 def compile_model(folder, values, simulator="icarus"):
@@ -338,10 +368,9 @@ def bench(range_name):
         "# model: every figure below comes from the real-number model model/ladder_model.sv in Icarus Verilog, "
         "one sample a clock, not from a transistor run",
         f"# model: op-amp figures from the extracted op-amp in {netlist}, {range_name} range, corner {corner}, "
-        f"{vdd:g} V, {celsius:g} C, {opamp['time_points']} time points of its transient",
-        f"# model: A {20 * math.log10(opamp['gain']):.2f} dB ({opamp['gain']:.1f} V/V), "
-        f"GBW {opamp['gbw'] / 1e6:.4f} MHz into 2 pF + 6 pF, slew {opamp['slew'] / 1e6:.4f} V/us per side, "
-        f"swing {opamp['swing']:.4f} V differential at 1 % error of a gain-of-one inverter",
+        f"{vdd:g} V, {celsius:g} C, {opamp['time_points']} time points of its transient and "
+        f"{opamp['stair_points']} of its settling staircase",
+        *opamp_lines(opamp),
         f"# model: unit counts read from {LADDER}: "
         + " ".join(f"{name}={counts[name]}" for name in ladder_caps.NAMES),
         f"# model: {figures['stop_tones']} stopband tones from 2.2 fc to {STOPBAND[-1]:g} fc, "

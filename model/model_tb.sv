@@ -19,10 +19,16 @@ module model_tb #(
   parameter real GBW_NARROW = 0.634e6,
   parameter real SLEW_WIDE = 0.855e6,
   parameter real SLEW_NARROW = 0.248e6,
-  parameter real SWING_WIDE = 1.792,
-  parameter real SWING_NARROW = 1.793,
   parameter real PERIOD_WIDE = 1.5625e-6,
-  parameter real PERIOD_NARROW = 6.25e-6
+  parameter real PERIOD_NARROW = 6.25e-6,
+  parameter int LIMIT_POINTS_WIDE = 4,
+  parameter int LIMIT_POINTS_NARROW = 4,
+  parameter bit [64*LIMIT_POINTS_WIDE-1:0] LIMIT_WIDE = {
+    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
+    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000},
+  parameter bit [64*LIMIT_POINTS_NARROW-1:0] LIMIT_NARROW = {
+    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
+    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000}
 );
 
   logic clk = 1'b0;
@@ -38,8 +44,9 @@ module model_tb #(
     .GAIN_WIDE(GAIN_WIDE), .GAIN_NARROW(GAIN_NARROW),
     .GBW_WIDE(GBW_WIDE), .GBW_NARROW(GBW_NARROW),
     .SLEW_WIDE(SLEW_WIDE), .SLEW_NARROW(SLEW_NARROW),
-    .SWING_WIDE(SWING_WIDE), .SWING_NARROW(SWING_NARROW),
-    .PERIOD_WIDE(PERIOD_WIDE), .PERIOD_NARROW(PERIOD_NARROW)
+    .PERIOD_WIDE(PERIOD_WIDE), .PERIOD_NARROW(PERIOD_NARROW),
+    .LIMIT_POINTS_WIDE(LIMIT_POINTS_WIDE), .LIMIT_POINTS_NARROW(LIMIT_POINTS_NARROW),
+    .LIMIT_WIDE(LIMIT_WIDE), .LIMIT_NARROW(LIMIT_NARROW)
   ) dut (
     .clk(clk), .rst_n(rst_n), .range(range), .vin(vin), .vout(vout)
   );

@@ -16,9 +16,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIODS = {"wide": 1.5625e-6, "narrow": 6.25e-6}
 OP_TOLERANCE = 0.020
 SWING_ERROR = 0.01
-SWEEP_LIMIT = 2.4
-SWEEP_STEP = 0.05
 STEP_CYCLES = 30
+STAIR = 0.02
+STAIRS = 120
+PHASE_START = 0.02
+EDGE = 2e-9
+LOST_TIME = 25e-9
+LIMIT_ONSET = 5e-4
 
 SUPPLIES = """\
 .param wide={wide}
@@ -72,35 +76,50 @@ echo "time_points $&points"
 .end
 """
 
-# every point of this sweep takes a gmin stepping, about 0.25 s, so the op-amp
-# sits alone in its own deck and the sweep is coarse; the error rises steeply
-# near the rails, where a 50 mV grid moves the swing by about 3 mV
+# the staircase rises from rest to the top, comes back and falls to the bottom,
+# one stair every half period at the start of a cmfb phase; the level-shifted
+# feedback is 1 tohm, since 1 gohm across 2 pF would let a held level droop by
+# several percent over the staircase
 SWING_DECK = """\
-* op-amp output swing for the ladder model, {range_name} range, written by model/opamp_figures.py
+* op-amp settled swing for the ladder model, {range_name} range, written by model/opamp_figures.py
 .include "{header}"
 .include "{netlist}"
 
 {supplies}
+.include "{root}/benches/cmfb_phases.inc"
+
 * the other bias outputs, loaded as op-amps load them
 xload2 load2 load2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 vload2 load2 ib2 0
 xload3 load3 load3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 vload3 load3 ib3 0
 
-* resistive inverter, cmfb frozen and held as in the open-loop bench; the
-* drive's common mode puts the inputs at vcmi
-xs sgp sgn sop son sop son ib1 vcmo 0 vdd vdd 0 vdd 0 ota
-vdrive drive 0 0
-bsdp sdp 0 v = 2*v(vcmi) - v(vcmo) + v(drive)/2
-bsdn sdn 0 v = 2*v(vcmi) - v(vcmo) - v(drive)/2
-rsip sdp sgp 10meg
-rsin sdn sgn 10meg
-rsfp son sgp 10meg
-rsfn sop sgn 10meg
+* unity-gain inverter, cmfb clocked
+xs sgp sgn sop son sop son ib1 vcmo p1 p1b p2 p2b vdd 0 ota
+vstair drive 0 pwl(
+{stairs})
+bsp sdp 0 v = v(drive)/2
+bsn sdn 0 v = -v(drive)/2
+rsp sdp sxp 500
+rsn sdn sxn 500
+csxp sxp sgp 2p
+csxn sxn sgn 2p
+cfsp sop sgn 2p
+cfsn son sgp 2p
+bfsp fsp 0 v = v(sop) - v(vcmo) + v(vcmi)
+bfsn fsn 0 v = v(son) - v(vcmo) + v(vcmi)
+rfsp fsp sgn 1t
+rfsn fsn sgp 1t
 bmsp msp 0 v = v(sop) - v(vcmo) + v(xs.vbcm)
 bmsn msn 0 v = v(son) - v(vcmo) + v(xs.vbcm)
 rmsp msp xs.ctrl 1g
 rmsn msn xs.ctrl 1g
+
+* worst in-filter load: output pin and the integrating capacitor of op-amp 1
+clsp sop 0 2p
+clsn son 0 2p
+cfisp sop 0 6p
+cfisn son 0 6p
 
 .control
 set wr_singlescale
@@ -110,9 +129,12 @@ op
 {levels}
 destroy all
 
-dc vdrive {sweep_low:g} {sweep_high:g} {sweep_step:g}
-let swing = v(sop) - v(son)
-wrdata swing.txt swing
+tran {tran_step!r} {tran_stop!r}
+let settled = v(sop) - v(son)
+let ideal = v(drive)
+wrdata stair.txt ideal settled
+let points = length(time)
+echo "time_points $&points"
 .endc
 .end
 """
@@ -143,8 +165,30 @@ def decks(header, netlist, range_name):
                              ac_start=noise_estimate.NOISE_START, ac_stop=noise_estimate.NOISE_STOP,
                              tran_step=period / 100, tran_stop=(STEP_CYCLES + 6) * period),
         "swing": SWING_DECK.format(**common, supplies=supplies, levels=levels["swing"],
-                                   sweep_low=-SWEEP_LIMIT, sweep_high=SWEEP_LIMIT, sweep_step=SWEEP_STEP),
+                                   stairs=stair_source(period),
+                                   tran_step=period / 100, tran_stop=float(stair_edges(period)[-1]) + period),
     }
+
+
+# staircase
+
+def staircase():
+    """Ideal differential level of each stair: up to the top, back to rest, down to the bottom."""
+    up = np.arange(1, STAIRS + 1)
+    return STAIR * np.concatenate([up, up[-2::-1], [0], -up])
+
+
+def stair_edges(period):
+    return (STEP_CYCLES + PHASE_START + 0.5 * np.arange(staircase().size)) * period
+
+
+def stair_source(period):
+    points = ["+ 0 0"]
+    before = 0.0
+    for edge, level in zip(stair_edges(period), staircase()):
+        points += [f"+ {float(edge)!r} {before:.6g}", f"+ {float(edge) + EDGE!r} {level:.6g}"]
+        before = level
+    return "\n".join(points)
 
 
 # tables and levels
@@ -232,38 +276,85 @@ def slew(time, level, period):
     return 0.5 * 0.6 * abs(change) / (second - first)
 
 
-def edge(drive, error, side):
-    """Drive on one side at which the error first reaches SWING_ERROR."""
-    order = np.nonzero(drive > 0)[0] if side > 0 else np.nonzero(drive < 0)[0][::-1]
-    if order.size < 2:
-        raise FigureError("the sweep holds no drive on one side")
-    over = np.nonzero(error[order] >= SWING_ERROR)[0]
+def stair_levels(time, ideal, settled, period):
+    """Ideal level of each stair and the output's move from its leg's rest, read where the model ends its settling."""
+    edges = stair_edges(period)
+    reads = edges + 0.5 * period - LOST_TIME
+    if time[0] > edges[0] - LOST_TIME or time[-1] < reads[-1]:
+        raise FigureError("the transient does not span the staircase")
+    levels = staircase()
+    drive = np.interp(reads, time, ideal)
+    wrong = np.nonzero(np.abs(drive - levels) > 1e-6)[0]
+    if wrong.size:
+        k = wrong[0]
+        raise FigureError(f"stair {k} drives {drive[k]:.4f} V, not {levels[k]:.4f} V")
+    # each leg moves from the rest just before it, since the inverter comes back
+    # from the overload at the top of the rising leg slightly off its first rest
+    outputs = np.interp(reads, time, settled)
+    rest = float(np.interp(edges[0] - LOST_TIME, time, settled))
+    moved = np.empty_like(outputs)
+    for k, level in enumerate(levels):
+        moved[k] = outputs[k] - rest
+        if level == 0:
+            rest = outputs[k]
+    return levels, moved
+
+
+def legs(levels):
+    """Stairs that leave rest outward, rising and falling, in the order they come."""
+    up = np.nonzero((np.arange(levels.size) < STAIRS) & (levels > 0))[0]
+    down = np.nonzero(levels < 0)[0]
+    if up.size < 2 or down.size < 2:
+        raise FigureError("the staircase holds no leg on one side")
+    return up, down
+
+
+def side_swing(levels, moved, order):
+    """Ideal level on one leg at which the stair first misses its level by SWING_ERROR."""
+    error = np.abs(moved[order] - levels[order]) / np.abs(levels[order])
+    over = np.nonzero(error >= SWING_ERROR)[0]
     if over.size == 0:
-        raise FigureError(f"the inverter error stays below {SWING_ERROR:.0%} across the sweep")
+        raise FigureError(f"every stair settles within {SWING_ERROR:.0%} up to "
+                          f"{levels[order[-1]]:+.3f} V, so the staircase ends short of the swing")
     if over[0] == 0:
-        raise FigureError(f"the inverter error is {error[order[0]]:.2%} at its smallest drive")
-    i, j = order[over[0] - 1], order[over[0]]
-    return drive[i] + (drive[j] - drive[i]) * (SWING_ERROR - error[i]) / (error[j] - error[i])
+        raise FigureError(f"the first stair to {levels[order[0]]:+.3f} V misses its level by "
+                          f"{error[0]:.2%}, so the inverter never settles")
+    i, j = over[0] - 1, over[0]
+    at = levels[order[i]] + (levels[order[j]] - levels[order[i]]) * (SWING_ERROR - error[i]) / (error[j] - error[i])
+    return float(at), j
 
 
-def swing(drive, level):
-    """Differential output at which the error of a gain-of-one inverter reaches 1 %, the smaller side."""
-    rest = float(np.interp(0.0, drive, level))
-    near = np.abs(drive) <= 0.1
-    if np.count_nonzero(near) < 3:
-        raise FigureError("the sweep holds too few points near zero drive")
-    slope = np.polyfit(drive[near], level[near], 1)[0]
-    if not 0.95 < abs(slope) < 1.05:
-        raise FigureError(f"the inverter gain is {slope:.3f}, not one")
-    sign = 1.0 if slope > 0 else -1.0
-    moved = level - rest
-    with np.errstate(divide="ignore", invalid="ignore"):
-        error = np.where(drive != 0, np.abs(moved - sign * drive) / np.abs(drive), 0.0)
-    outputs = []
-    for side in (1, -1):
-        at = edge(drive, error, side)
-        outputs.append(abs(float(np.interp(at, drive, moved))))
-    return min(outputs)
+def swing(levels, moved):
+    """Largest differential stair of a gain-of-one inverter that settles to 1 %, the smaller side."""
+    return min(abs(side_swing(levels, moved, order)[0]) for order in legs(levels))
+
+
+def limit_table(levels, moved):
+    """Settled against ideal level, both sides, for the model's output limit.
+
+    The settled levels are divided by the inverter's gain over the lower half of the swing,
+    since the model keeps finite gain in each step and would count it twice. Each side
+    starts from the outermost stair inside LIMIT_ONSET of the ideal, placed on the ideal,
+    so that the table passes every level between the two starts unchanged.
+    """
+    orders = legs(levels)
+    edge = min(abs(side_swing(levels, moved, order)[0]) for order in orders)
+    low = np.concatenate([order[np.abs(levels[order]) <= 0.5 * edge] for order in orders])
+    if low.size < 4:
+        raise FigureError("too few stairs below half the swing to take the inverter's gain")
+    slope = float(np.sum(moved[low] * levels[low]) / np.sum(levels[low] ** 2))
+    sides = []
+    for order in orders:
+        _, missed = side_swing(levels, moved, order)
+        ideal, settled = levels[order], moved[order] / slope
+        inside = np.nonzero(np.abs(settled[:missed] - ideal[:missed]) <= LIMIT_ONSET * np.abs(ideal[:missed]))[0]
+        if inside.size == 0:
+            raise FigureError(f"no stair on the {'rising' if ideal[0] > 0 else 'falling'} leg "
+                              f"settles within {LIMIT_ONSET:.2%} of its level")
+        start = inside[-1]
+        sides.append(np.column_stack([ideal[start:], np.concatenate([[ideal[start]], settled[start + 1:]])]))
+    rising, falling = sides
+    return np.vstack([falling[::-1], rising])
 
 
 # ngspice runs
@@ -285,32 +376,40 @@ def simulate(folder, name, text):
     return log
 
 
+def time_points(log):
+    found = re.search(r"^time_points (\d+)\s*$", log, re.M)
+    return int(found.group(1)) if found else 0
+
+
 def run(header, netlist, folder, range_name, vdd):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("ac.txt", "swing.txt", "slew.txt", "opamp.log", "swing.log"):
+    for name in ("ac.txt", "stair.txt", "slew.txt", "opamp.log", "swing.log"):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(noise_estimate.SPICEINIT)
     texts = decks(header, netlist, range_name)
+    period = PERIODS[range_name]
 
     log = simulate(folder, "opamp", texts["opamp"])
     read_levels(log, vdd, LEVELS["opamp"])
     frequency, gain = read_columns(folder / "ac.txt", ("frequency", "gain"))
     dc_gain, gbw = open_loop(frequency, gain)
     time, step = read_columns(folder / "slew.txt", ("time", "slew"))
-    points = re.search(r"^time_points (\d+)\s*$", log, re.M)
+    opamp_points = time_points(log)
 
     log = simulate(folder, "swing", texts["swing"])
     read_levels(log, vdd, LEVELS["swing"])
-    drive, level = read_columns(folder / "swing.txt", ("v-sweep", "swing"))
+    levels, moved = stair_levels(*read_columns(folder / "stair.txt", ("time", "ideal", "settled")), period)
 
     figures = {
         "gain": dc_gain,
         "gbw": gbw,
-        "slew": slew(time, step, PERIODS[range_name]),
-        "swing": swing(drive, level),
-        "time_points": int(points.group(1)) if points else 0,
+        "slew": slew(time, step, period),
+        "swing": swing(levels, moved),
+        "time_points": opamp_points,
+        "stair_points": time_points(log),
     }
     if not all(math.isfinite(value) and value > 0 for value in figures.values()):
         raise FigureError(f"an op-amp figure is not a positive number: {figures}")
+    figures["limit"] = limit_table(levels, moved)
     return figures

@@ -158,9 +158,13 @@ The real-number model steps once a clock period through the three
 integrator equations with the drawn unit counts. Each step keeps
 1/(1 + 1/(A beta)) of itself for the op-amp's DC gain, slews at the measured
 rate, settles linearly at beta times GBW over the half period less 25 ns,
-and passes a soft limit at the measured swing. `model_wide` and
-`model_narrow` measure A, GBW, slew and swing on the extracted op-amp at
-their corner, read the counts from `cells/ladder.spice` and run the model at
+and passes the op-amp's output limit, a table of settled against ideal
+level. `model_wide` and `model_narrow` measure A, GBW and slew on the
+extracted op-amp at their corner, and take the limit and the swing from a
+staircase of 20 mV stairs into the unity-gain inverter with its in-filter
+load (2 pF + 6 pF a side, CMFB clocked), each stair read where the model
+ends its half period. The swing is the largest level whose stair settles
+within 1 %. They read the counts from `cells/ladder.spice` and run the model at
 107 stopband tones from 2.2 fc to fs/2 and at passband and transition tones
 from 0.05 to 1.3 fc. `agree` compares the model with
 its own whole-filter run at 0.25 fc. The same model source runs in Icarus
