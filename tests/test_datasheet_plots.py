@@ -116,3 +116,9 @@ def test_the_thd_plot_shows_both_corners_and_names_the_misses(tmp_path):
     assert shown["model"]["tt"] > shown["model"]["ss_cold"] > 1.4
     assert shown["filter"]["tt"] == pytest.approx(1.4499 * (1.73 / 1.4499) ** (22 / 23.5), rel=1e-9)
     assert shown["filter"]["ss_cold"] == pytest.approx(0.9668 * (1.43 / 0.9668) ** (30.2 / 34.2), rel=1e-9)
+
+
+def test_an_unknown_curve_is_refused(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        datasheet_plots.main([str(tmp_path), str(tmp_path), "--curves", "thd,noise"])
+    assert stop.value.code == 2

@@ -303,7 +303,12 @@ def main(argv=None):
                              "at tt and ss_cold from, in place of RUNS/steps and RUNS/model")
     parser.add_argument("--thd-record", type=pathlib.Path, default=THD_RECORD, metavar="CSV",
                         help="record of make thd-sweep (default doc/thd_sweep.csv)")
+    parser.add_argument("--curves", default="response,thd,steps", metavar="LIST",
+                        help="which images to remake, with commas between them (default all three)")
     options = parser.parse_args(argv)
+    curves = set(options.curves.split(","))
+    if not curves or not curves <= {"response", "thd", "steps"}:
+        parser.error(f"--curves takes response, thd and steps, not {options.curves}")
     steps = options.runs / "steps" if options.steps is None else options.steps
     models = options.runs / "model" if options.steps is None else options.steps
     work = (options.runs / "plots").resolve()
@@ -312,10 +317,13 @@ def main(argv=None):
         stamp = f"{STAMP} on {tree_commit()}"
         step_stamp = stamp if options.steps is None else f"{stamp}, start-up and range steps from a sign-off run"
         thd_stamp = stamp if options.steps is None else f"{stamp}, op-amp figures of the model from a sign-off run"
-        opamp = opamp_figures(models / "spec/model_wide/tt/command.log")
-        plot_response(options.runs / "response", work, opamp, options.out / "response.png", stamp)
-        plot_thd(models, options.thd_record, work, options.out / "thd.png", thd_stamp)
-        plot_steps(steps, options.out / "steps.png", step_stamp)
+        if "response" in curves:
+            opamp = opamp_figures(models / "spec/model_wide/tt/command.log")
+            plot_response(options.runs / "response", work, opamp, options.out / "response.png", stamp)
+        if "thd" in curves:
+            plot_thd(models, options.thd_record, work, options.out / "thd.png", thd_stamp)
+        if "steps" in curves:
+            plot_steps(steps, options.out / "steps.png", step_stamp)
     except (PlotError, measure.MeasureError, model_bench.BenchError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
