@@ -130,11 +130,12 @@ $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSING_NAMES),\
   $(eval $(call crossing_run,$(bench),$(crossing)))))
 
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSING_NAMES),crossing/$(bench)/$(crossing)))
-	@if ls build/crossings/*.failed >/dev/null 2>&1; then \
+	@$(PYTHON) tools/crossings_table.py build/crossings doc/crossings_results.rst; status=$$?; \
+	if ls build/crossings/*.failed >/dev/null 2>&1; then \
 	  echo "crossings with a missed row or no result:"; \
 	  ls build/crossings/*.failed; \
 	  exit 1; \
-	fi
+	fi; exit $$status
 
 clean:
 	rm -rf build

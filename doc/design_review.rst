@@ -5,8 +5,7 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corner, and again later by reading the plan against the
 specification. The drawn op-amp, the model and the control logic were
 reviewed the same way before they were built (R15 to R23), and the built
-filter in a third round (R24 to R31), of which R28 is still open and
-planned as the next piece of work. R32 and R33 were found by runs once the
+filter in a third round (R24 to R31). R32 and R33 were found by runs once the
 model and the logic were built. Each fault below
 was shown by a failing case, and the plan was fixed before the circuits were
 drawn, or where a run found it, before the part landed. No limit was eased. The last column
@@ -274,6 +273,10 @@ names the bench, row or test that covers the case.
        95318c5 put the whole filter's 1 % point at 1.838 V peak
        differential at tt and 1.653 V at ss_cold, and the model puts it at
        1.806 and 1.638 V, within 1.7 %, so the model was not changed further.
+       That sweep ran on the op-amp layout before R27; on the layout of
+       commit e92fd12 the runs next to each 1 % point (0.95 V input peak at
+       tt, 0.85 V at ss_cold) read -41.63 and -43.06 dB against -41.71 and
+       -43.13 dB.
      - ``model_wide`` and ``model_narrow`` at every corner, with the
        staircase run; ``doc/thd_sweep.csv`` and the THD curve of the
        datasheet.
@@ -296,9 +299,12 @@ names the bench, row or test that covers the case.
    * - R28
      - serious
      - The crossings record was made on an older circuit.
-     - Open, planned: ``make crossings`` again on a committed tree, with the
-       loop, start-up and rail-start benches.
-     - Pending row ``r28_crossings``.
+     - ``make -j8 crossings`` ran again on a clean clone of commit 4844cfe,
+       with ``loop_wide``, ``loop_narrow``, ``startup`` and
+       ``ota_rail_start`` added. Every row was met at every crossing apart
+       from the stretch row on wide-range power; the least margin was the
+       narrow-range loop's 57.1 deg at ss_rc_low.
+     - ``make crossings``, recorded in the crossings document.
    * - R29
      - serious
      - CI took 4,394 to 6,149 s on 8 cores against its 30-minute aim: the

@@ -229,7 +229,9 @@ Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts in
 | `make klayout-lvs` | compares that layout with `cells/ota.spice` in the kit's KLayout LVS deck, and fails on any mismatch |
 | `make noise` | the `noise` bench at typical through `signoff sim`: the complete estimate from the op-amp schematic `cells/ota.spice`, with every term |
 | `make layout-png` | remakes `doc/ota_layout.png` |
-| `make plots` | remakes the datasheet curves `doc/response.png`, `doc/thd.png` and `doc/steps.png` from its own tone runs at typical; `PLOT_STEPS=build/signoff/ladder` takes the start-up and range-step records of the last `make signoff` instead of running them again |
+| `make plots` | remakes the datasheet curves `doc/response.png`, `doc/thd.png` and `doc/steps.png` from its own tone runs at typical, the model at tt and ss_cold and the record of `make thd-sweep`; `PLOT_STEPS=build/signoff/ladder` takes the start-up, range-step and model records of the last `make signoff` instead of running them again |
+| `make thd-sweep` | the transistor THD sweep at 0.25 fc, tt and ss_cold, into `doc/thd_sweep.csv` |
+| `make crossings` | the crossing runs, into `doc/crossings_results.rst` |
 | `make test` | installs what it uses, runs pytest, prints the pending list, draws the op-amp, runs the KLayout LVS, builds ctrl both ways, then `signoff run` on `signoff/ladder.toml` and `signoff/ota.toml` |
 
 `make test` is the test command, and `.ci/run` runs it on a clean clone.
@@ -245,7 +247,11 @@ lists no cell, so signoff runs it under the corners of
 specification names the noise figure a schematic estimate.
 
 `make crossings` runs the block benches (`clkgen_check`, `bias_check`,
-`vref_check`, `opamp` and `pass_wide`) where the supply and temperature
-ranges cross and with the passives opposite the transistors, outside CI.
-Its corners are in `benches/crossings.toml` and its last results in
-`doc/crossings.rst`.
+`vref_check`, `opamp`), the loops (`loop_wide`, `loop_narrow`), `pass_wide`,
+`startup` and `ota_rail_start` where the supply and temperature ranges
+cross and with the passives opposite the transistors, outside CI. Its
+corners are in `benches/crossings.toml`, and its last results, from commit
+4844cfe with every row met apart from the stretch row on wide-range power,
+are in `doc/crossings.rst`. `make -j2 thd-sweep` runs the whole filter at
+0.25 fc in the wide range at tt and ss_cold from 1 Vpp differential output
+past the 1 % THD point, outside CI, and writes `doc/thd_sweep.csv`.
