@@ -470,3 +470,17 @@ nulling resistors' feeds, which both nets already had, and the vss bus
 moved 0.7 um down, which gave 62.06 against 61.15 fF (1.5 %). Those feeds
 moved from 34.5 to 33.8 um, since a riser that ended at 34.5 um came within
 1.2 um of a Miller capacitor's bottom plate (capm.2b, capm.11).
+
+Settling staircase for the output limit
+---------------------------------------
+
+The staircase that sets the model's output limit (design review R26) holds
+each level for up to 360 half periods. With the 1 Gohm level-shifted
+feedback of the other block decks across the 2 pF feedback capacitors, a
+held level drooped by several percent over the staircase, so the deck uses
+1 Tohm there. In the narrow range at tt the inverter came back from the
+overload at the top of the rising leg 0.31 mV off its first rest, so each
+leg is measured from the rest level just before it. The model first read
+its limit table from the packed parameter at every step, which cost
+157 us an access in Icarus and six minutes a sweep; the table is now
+unpacked once at time 0.
