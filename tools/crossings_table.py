@@ -11,8 +11,9 @@ makes the script exit 1 after writing the file.
 
 import csv
 import pathlib
-import subprocess
 import sys
+
+import commit_name
 
 BENCHES = [
     ("clkgen_check", "Clock generator"),
@@ -35,13 +36,9 @@ class RecordError(Exception):
 
 def commit(root):
     try:
-        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
+        return commit_name.tree_commit(root)
+    except commit_name.CommitError as error:
         sys.exit(f"crossings_table: no commit to name: {error}")
-    return head + (" with uncommitted changes" if changes else "")
 
 
 def read_run(folder):

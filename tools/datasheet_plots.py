@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import textwrap
 
@@ -24,6 +23,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import commit_name  # noqa: E402
 import ladder_caps  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
@@ -54,15 +54,9 @@ class PlotError(Exception):
 def tree_commit(root=ROOT):
     """The commit that the runs were made on, and whether tracked files differed from it."""
     try:
-        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
+        return f"commit {commit_name.tree_commit(root)}"
+    except commit_name.CommitError as error:
         raise PlotError(f"no commit to stamp the images with: {error}") from None
-    if not commit:
-        raise PlotError("no commit to stamp the images with: git printed none")
-    return f"commit {commit}" + (" with uncommitted changes" if changes else "")
 
 
 def run_folders(pattern):

@@ -14,12 +14,12 @@ writing the file, so that make thd-sweep fails while its record still shows ever
 import csv
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import commit_name  # noqa: E402
 import measure  # noqa: E402
 
 FS = 640e3
@@ -32,16 +32,10 @@ FOLDER = re.compile(r"^(?P<corner>.+)_amplitude_(?P<amplitude>[0-9.eE+-]+)$")
 
 
 def commit():
-    """The commit the runs were made on, and whether tracked files differed from it."""
     try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain",
-                                  "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
+        return commit_name.tree_commit(ROOT)
+    except commit_name.CommitError as error:
         sys.exit(f"thd_sweep: no commit to name in the record: {error}")
-    return head + (" with uncommitted changes" if changes else "")
 
 
 def measure_run(folder, amplitude):
