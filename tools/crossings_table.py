@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Tables of the crossings record from the run folders of make crossings.
+"""Writes doc/crossings_results.rst, the generated tables of make crossings.
 
     python3 tools/crossings_table.py build/crossings doc/crossings_results.rst
-
-Writes one reStructuredText table for each bench, a column for each crossing, with the
-worst value of every row that the bench's runs judged. The file it writes is generated.
-A run folder without a table, or a table that can't be read, is a miss in the table and
-makes the script exit 1 after writing the file.
 """
 
 import csv

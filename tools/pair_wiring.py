@@ -2,11 +2,6 @@
 """Wiring capacitance of the op-amp's paired nets in an extracted netlist.
 
     python3 tools/pair_wiring.py build/extracted/ota.spice [--detail]
-
-Sums every wiring capacitor (the Cw lines that signoff extract writes) on each net of
-a pair and prints both sums and their difference against the larger one. With --detail
-it also lists each neighbour where the two nets of a pair differ by more than 0.1 fF,
-taking the neighbour's own pair partner on the other side.
 """
 
 import argparse

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""The record of make thd-sweep: transistor THD of the whole filter at 0.25 fc, wide range.
-
-Reads the run folders that make thd-sweep leaves under build/thd_sweep/CORNER and writes one
-CSV, doc/thd_sweep.csv, which this script generates. Each row is one run: the corner, the input
-amplitude of each side, the differential output amplitude, the gain and the THD over the record's
-last 128 clock periods, which hold one period of the tone. A run that left no record, or a record
-that can't be read, is a row with status 'miss' and its reason; the script then exits 1 after
-writing the file, so that make thd-sweep fails while its record still shows every run.
+"""Writes doc/thd_sweep.csv, the generated record of make thd-sweep.
 
     python3 tools/thd_sweep.py build/thd_sweep doc/thd_sweep.csv tt ss_cold
 """
