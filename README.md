@@ -30,38 +30,42 @@ Results
 -------
 
 The figures at every corner are in `doc/datasheet.rst`. They come from the
-`.ci/run` of commit a9189e2 on 2026-12-24, on a clean clone with an empty
-HOME, which took 5,677 s on 8 cores against the 30-minute aim (see
+`.ci/run` of commit 1151b24 on 2026-12-24, on a clean clone with an empty
+HOME, which took 5,511 s on 8 cores against the 30-minute aim (see
 `signoff/pending`). It ended SIGNOFF PASS for `signoff/ladder.toml` and for
-`signoff/ota.toml`. The stretch power row is missed. Rows marked model come
-from the real-number model and the noise row is an estimate from the
-op-amp schematic. The others are transistor runs with the op-amps extracted
-from their layout and `rtl/ctrl.sv` co-simulated, so the power rows read the
-analog blocks' supply; `ctrl_cells` runs the logic on the kit's cells, where
-it draws 0.40 uW at 640 kHz and 0.10 uW at 160 kHz at tt. `ready` rose on the
-128th clock edge after reset and the 64th after each range change at every
-corner, in the co-simulated benches and on the kit cells.
+`signoff/ota.toml`. The commits after it change only the documents, the
+datasheet images and the images' stamp. The stretch power row is missed.
+Rows marked model come from the real-number model and the noise row is an
+estimate from the op-amp schematic. The others are transistor runs with the
+op-amps extracted from their layout and `rtl/ctrl.sv` co-simulated, so the
+power rows read the analog blocks' supply; `ctrl_cells` runs the logic on
+the kit's cells, where it draws 0.40 uW at 640 kHz and 0.10 uW at 160 kHz at
+tt. `ready` rose on the 128th clock edge after reset and the 64th after each
+range change at every corner, in the co-simulated benches and on the kit
+cells. The drawn op-amp rejects the supply by at least 104.9 dB and the
+input common mode by at least 110.8 dB at fc of each range
+(`supply_rejection`, `common_rejection` in `signoff/ota.toml`).
 
 | Row | Figure | Limit | tt | Worst | Unit |
 |---|---|---|---|---|---|
 | gain_wide | pass_wide.gain_db | -1 to 1 | -0.30 | -0.31 (ff_hot) | dB |
 | gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.31 | -0.31 (ff_hot) | dB |
-| thd_wide | pass_wide.thd_db | at most -50 | -89.3 | -81.9 (ss_cold) | dB |
+| thd_wide | pass_wide.thd_db | at most -50 | -87.9 | -82.0 (ss_cold) | dB |
 | atten_wide | model_wide.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
 | atten_narrow | model_narrow.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
-| pm_wide | loop_wide.pm_deg, -40 to 85 C | at least 55 | 85.4 | 82.5 (ss_cold) | deg |
+| pm_wide | loop_wide.pm_deg, -40 to 85 C | at least 55 | 85.4 | 82.6 (ss_cold) | deg |
 | pm_narrow | loop_narrow.pm_deg, -40 to 85 C | at least 55 | 68.7 | 64.7 (ss_cold) | deg |
 | dc_gain | opamp.dc_gain_db, -40 to 85 C | at least 60 | 67.8 | 66.5 (ff_hot, 85 C) | dB |
 | power_wide | pass_wide.power_uw, analog blocks | at most 180 | 125.3 (125.7 with the logic) | | uW |
 | power_narrow | pass_narrow.power_uw, analog blocks | at most 50 | 40.2 (40.3 with the logic) | | uW |
-| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -85.2 | | dB |
+| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -87.1 | | dB |
 | agreement | agree.gain_error_db, model against transistors | at most 0.3 | 0.009 | 0.015 (ff_hot) | dB |
 | function | stop.atten_db, both ranges | at least 30 | 43.7 | 43.6 (ss_cold) | dB |
 | startup | startup.settle_cycles, both ranges | at most 128 | 7 | 21 (ss_cold) | cycles |
 | ctrl_ready_after_settling | startup.ready_margin_cycles, both ranges | at least 0 | 121 | 107 (ss_cold) | cycles |
-| range_cm | range_step.cm_error_mv | at most 10 | 1.80 | 1.85 (ff_hot) | mV |
+| range_cm | range_step.cm_error_mv | at most 10 | 1.80 | 1.86 (ff_hot) | mV |
 | noise_wide | noise.out_uvrms, schematic estimate | at most 250 | 221.6 | 227.5 (ff_hot, stretch row) | uVrms |
-| dr_wide | model_wide.dr_db, model, stretch | at least 66 | 75.1 | 74.9 (ss_cold) | dB |
+| dr_wide | model_wide.dr_db, model, stretch | at least 66 | 75.2 | 75.1 (ss_cold) | dB |
 | power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 125.3 (missed) | | uW |
 
 The noise figure is an estimate and not a simulation of the switched
@@ -207,9 +211,7 @@ builds `ctrl` as kit cells and as a co-simulation library. On a fresh clone
 of commit a9189e2 with an empty HOME, `make sim` took 2,133 s on 8 cores
 with its default of 4 runs at a time, while `make plots` shared the machine;
 `make test` is what `.ci/run` runs
-(5,677 s, see Results). The `.ci/run` of commit e87965f on a clean clone
-with an empty HOME ended SIGNOFF PASS for both configurations in 5,346 s
-on 8 cores.
+(5,511 s for commit 1151b24, see Results).
 
 The project needs the `signoff` command, which judges every bench against
 the specification's limits and the project's own rows. Only a run whose
