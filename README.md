@@ -119,8 +119,9 @@ beside the pair, which reaches its track through the nulling resistor's
 feed, so neither crosses the bias row or the class-AB stacks. vbn reaches
 the load gates down the pair's centre line, and ctrl crosses both tracks.
 The table gives the wiring capacitance of each paired net, the sum of every
-wiring capacitor on it, from `signoff extract signoff/ota.toml ota` of
-commit a000588, read by `tools/pair_wiring.py`.
+wiring capacitor on it, read by `tools/pair_wiring.py` from the extracted
+netlist of the `.ci/run` of commit 1151b24 (the same as `signoff extract
+signoff/ota.toml ota` gave for the layout of commit a000588).
 
 | Pair | Plus (fF) | Minus (fF) | Difference |
 |---|---|---|---|
