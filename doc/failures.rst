@@ -451,8 +451,8 @@ Pair rows apart
 To put both inputs' gate bars between the pair's rows (design review R27),
 the bottom row moved 1 um down, and the two rows' rings no longer touched.
 The bottom row's sources then reached the tail only through the n-well,
-which ``signoff run signoff/ota.toml`` reported as an open source at
-(57.985, 11) while Netgen still matched. Both rows' tail bars now join on
+which ``signoff run signoff/ota.toml`` on the work tree of 2026-12-24
+reported as an open source at (57.985, 11) while Netgen still matched. Both rows' tail bars now join on
 met3 over the ring sides, and an n-well strip fills the gap between the
 rows, whose notch had broken nwell.2a and hvi.5.
 
@@ -460,16 +460,28 @@ First-stage outputs to their tracks
 -----------------------------------
 
 The first cut of the symmetric routing took the an and ap risers beside the
-pair down to a met2 line under the pair and out to their tracks. In the
-extraction of that layout an had 63.45 fF against 60.84 fF on ap (4.1 %),
+pair down to a met2 line under the pair and out to their tracks. In
+``signoff extract signoff/ota.toml ota`` of that work tree (2026-12-24) an
+had 63.45 fF against 60.84 fF on ap (4.1 %),
 3.5 fF of it to vss: ap's line ran over ap's own load bar, which shielded
 part of that bar from the substrate, while an's ran over open substrate and
 the other half of the ap bar. The bottom load row's an bar, 0.77 um from the
 vss bus, gave another 1.2 fF. The risers now reach their tracks through the
 nulling resistors' feeds, which both nets already had, and the vss bus
-moved 0.7 um down, which gave 62.06 against 61.15 fF (1.5 %). Those feeds
-moved from 34.5 to 33.8 um, since a riser that ended at 34.5 um came within
-1.2 um of a Miller capacitor's bottom plate (capm.2b, capm.11).
+moved 0.7 um down, which gave 62.06 against 61.15 fF (1.5 %) in the
+extraction of commit a000588. Those feeds moved from 34.5 to 33.8 um, since
+a riser that ended at 34.5 um came within 1.2 um of a Miller capacitor's
+bottom plate (capm.2b, capm.11).
+
+The inner-net labels ``an`` and ``ap`` sat on the pair's old met2 bars at
+x = 40 and 92 um, which the new bars no longer reach, so the netlist of
+``make klayout-lvs`` named those nets by number while both LVS checks still
+matched. Benches probe
+neither today, but the layout script promises every inner net by name, so
+both labels now sit on the nulling resistors' feeds. The m3 crossing of
+the mirror's twisted bars first ended its horizontal run at the vertical
+run's centre line, which left a 0.15 um notch (met3.1); the run now goes
+on to the vertical run's far edge.
 
 Settling staircase for the output limit
 ---------------------------------------
@@ -483,4 +495,6 @@ overload at the top of the rising leg 0.31 mV off its first rest, so each
 leg is measured from the rest level just before it. The model first read
 its limit table from the packed parameter at every step, which cost
 157 us an access in Icarus and six minutes a sweep; the table is now
-unpacked once at time 0.
+unpacked once at time 0. These figures come from runs of the model benches
+on the work tree of 2026-12-24 with the extracted op-amp of commit
+a000588.

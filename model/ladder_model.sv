@@ -28,14 +28,12 @@ module ladder_model #(
   // output limit of each range: pairs of ideal and settled differential level
   // in microvolts, rising in the ideal level, first pair foremost; the defaults
   // are a hard limit at 1.8 V
-  parameter int LIMIT_POINTS_WIDE = 4,
-  parameter int LIMIT_POINTS_NARROW = 4,
-  parameter bit [64*LIMIT_POINTS_WIDE-1:0] LIMIT_WIDE = {
-    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
-    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000},
-  parameter bit [64*LIMIT_POINTS_NARROW-1:0] LIMIT_NARROW = {
-    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
-    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000}
+  parameter int LIMIT_POINTS_WIDE = 2,
+  parameter int LIMIT_POINTS_NARROW = 2,
+  parameter bit [64*LIMIT_POINTS_WIDE-1:0] LIMIT_WIDE =
+    {-32'sd1800000, -32'sd1800000, 32'sd1800000, 32'sd1800000},
+  parameter bit [64*LIMIT_POINTS_NARROW-1:0] LIMIT_NARROW =
+    {-32'sd1800000, -32'sd1800000, 32'sd1800000, 32'sd1800000}
 ) (
   input logic clk,
   input logic rst_n,

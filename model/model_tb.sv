@@ -21,14 +21,12 @@ module model_tb #(
   parameter real SLEW_NARROW = 0.248e6,
   parameter real PERIOD_WIDE = 1.5625e-6,
   parameter real PERIOD_NARROW = 6.25e-6,
-  parameter int LIMIT_POINTS_WIDE = 4,
-  parameter int LIMIT_POINTS_NARROW = 4,
-  parameter bit [64*LIMIT_POINTS_WIDE-1:0] LIMIT_WIDE = {
-    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
-    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000},
-  parameter bit [64*LIMIT_POINTS_NARROW-1:0] LIMIT_NARROW = {
-    -32'sd2400000, -32'sd1800000, -32'sd1800000, -32'sd1800000,
-    32'sd1800000, 32'sd1800000, 32'sd2400000, 32'sd1800000}
+  parameter int LIMIT_POINTS_WIDE = 2,
+  parameter int LIMIT_POINTS_NARROW = 2,
+  parameter bit [64*LIMIT_POINTS_WIDE-1:0] LIMIT_WIDE =
+    {-32'sd1800000, -32'sd1800000, 32'sd1800000, 32'sd1800000},
+  parameter bit [64*LIMIT_POINTS_NARROW-1:0] LIMIT_NARROW =
+    {-32'sd1800000, -32'sd1800000, 32'sd1800000, 32'sd1800000}
 );
 
   logic clk = 1'b0;

@@ -72,8 +72,9 @@ def expected_gain_db(opamp, f_over_fs):
 
 # both simulators
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not on PATH")
 def test_icarus_and_verilator_agree():
+    # the co-simulated ctrl needs verilator too, so its absence is a failure, not a skip
+    assert shutil.which("verilator"), "verilator is not on PATH"
     rows = [(0, 1, 0.0)] * 2
     rows += [(1, 1, 0.4 * math.sin(2 * math.pi * n / 160) + (0.3 if n >= 300 else 0.0))
              for n in range(700)]

@@ -13,13 +13,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import commit_name  # noqa: E402
+import datasheet_plots  # noqa: E402
 import measure  # noqa: E402
 
-FS = 640e3
-PERIOD = 1 / FS
-TONE = FS / 128
-FIRST = 2.5077625e-4
-COUNT = 128
+TONE = 640e3 / 128
 COMMAND = "make -j2 thd-sweep"
 FOLDER = re.compile(r"^(?P<corner>.+)_amplitude_(?P<amplitude>[0-9.eE+-]+)$")
 
@@ -33,15 +30,11 @@ def commit():
 
 def measure_run(folder, amplitude):
     """Gain and THD of one run, or the reason that it has none."""
-    record_path = folder / "out.txt"
-    if not record_path.is_file():
-        return None, f"no record {record_path.name} (the run failed or did not end)"
+    if not (folder / "out.txt").is_file():
+        return None, "no record out.txt (the run failed or did not end)"
     try:
-        record = measure.read_record(record_path)
-        samples = measure.sample(record, measure.Signal.difference("v(outp)", "v(outn)"),
-                                 FIRST, PERIOD, COUNT)
-        return measure.tone_metrics(samples, 1, 2 * amplitude), ""
-    except measure.MeasureError as error:
+        return datasheet_plots.filter_tone(folder, TONE, amplitude), ""
+    except (measure.MeasureError, datasheet_plots.PlotError) as error:
         return None, f"record not measured: {error}"
 
 
