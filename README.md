@@ -33,8 +33,14 @@ The figures at every corner are in `doc/datasheet.rst`. They come from the
 `.ci/run` of commit 1151b24 on 2026-12-24, on a clean clone with an empty
 HOME, which took 5,511 s on 8 cores against the 30-minute aim (see
 `signoff/pending`). It ended SIGNOFF PASS for `signoff/ladder.toml` and for
-`signoff/ota.toml`. The commits after it change only the documents, the
-datasheet images and the images' stamp. The stretch power row is missed.
+`signoff/ota.toml`. The commits after it change the documents, the
+datasheet images, the images' stamp, and in review the THD record's
+measurement (now the datasheet's own, with the same record), the model's
+default limit, which the benches always override, and a test that now
+fails rather than skips without Verilator. On a fresh clone of commit
+de14d40 with an empty HOME, pytest (187 passed), `make klayout-lvs` and
+`signoff run signoff/ota.toml` (SIGNOFF PASS) were run again, and
+`model_wide` at tt gave the same `dr_db` (75.2002 dB) as the `.ci/run`. The stretch power row is missed.
 Rows marked model come from the real-number model and the noise row is an
 estimate from the op-amp schematic. The others are transistor runs with the
 op-amps extracted from their layout and `rtl/ctrl.sv` co-simulated, so the
