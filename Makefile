@@ -1,5 +1,5 @@
 CONFIG := signoff/ladder.toml
-CONFIGS := signoff/ladder.toml signoff/ota.toml
+CONFIGS := signoff/ladder.toml signoff/ota.toml signoff/ladder_core.toml
 PYTHON ?= python3
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -21,30 +21,37 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 caps:
-	$(PYTHON) model/ladder_caps.py --check cells/ladder.spice
+	$(PYTHON) model/ladder_caps.py --check cells/ladder_core.spice
 
 pending:
 	@echo "open items, from signoff/pending:"
 	@cat signoff/pending
 
-# the drawn op-amp, build/layout/ota.gds; the script deletes the old one first
+# the drawn op-amp and capacitor network under build/layout; each script deletes its old files first
+DRAWN := ota ladder_core
+
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null
-	test -s build/layout/ota.gds
+	for block in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl < /dev/null || exit 1; \
+	  test -s build/layout/$$block.gds || exit 1; \
+	done
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py build/layout/ota.gds doc/ota_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ladder_core.gds doc/ladder_core_layout.png 1600
 
 # run_lvs.py looks for its deck under PDK_ROOT/PDK, where this kit has none, and
 # finds it beside itself once PDK_ROOT is unset; it reads the schematic relative
 # to the layout, hence the absolute paths. It raises on any mismatch.
 klayout-lvs: layout
 	mkdir -p build/klayout_lvs
-	awk -f tools/kit_lvs_netlist.awk cells/ota.spice > build/klayout_lvs/ota.cdl
-	env -u PDK_ROOT $(PYTHON_EXE) $(KLAYOUT_LVS) --design=$(CURDIR)/build/layout/ota.gds \
-	  --net=$(CURDIR)/build/klayout_lvs/ota.cdl --report=$(CURDIR)/build/klayout_lvs/ota \
-	  --output_netlist=$(CURDIR)/build/klayout_lvs/ota.cir --run_mode=deep --thr=1 \
-	  --lvs_sub=vss --set_schematic_simplify
+	for block in $(DRAWN); do \
+	  awk -f tools/kit_lvs_netlist.awk cells/$$block.spice > build/klayout_lvs/$$block.cdl && \
+	  env -u PDK_ROOT $(PYTHON_EXE) $(KLAYOUT_LVS) --design=$(CURDIR)/build/layout/$$block.gds \
+	    --net=$(CURDIR)/build/klayout_lvs/$$block.cdl --report=$(CURDIR)/build/klayout_lvs/$$block \
+	    --output_netlist=$(CURDIR)/build/klayout_lvs/$$block.cir --run_mode=deep --thr=1 \
+	    --lvs_sub=vss --set_schematic_simplify || exit 1; \
+	done
 
 # every configuration runs whole, even after one fails
 signoff: $(BUILT)

@@ -93,10 +93,17 @@ def response(caps, f_over_fs):
     return np.linalg.solve(matrix, rhs[..., None])[..., 0]
 
 
-def figures(caps, points=4001):
-    """Main figures of a capacitor set, from its sampled-data response."""
+def figures(caps, points=4001, respond=None):
+    """Main figures of a capacitor set, from its sampled-data response.
+
+    respond(f_over_fs) gives the states u1, u2, u3 per unit input; by default
+    it is the response of the twelve capacitors of caps.
+    """
+    if respond is None:
+        def respond(f_over_fs):
+            return response(caps, f_over_fs)
     fine = np.linspace(1e-4, 0.5, points)
-    gain = 20 * np.log10(np.abs(response(caps, fine)[:, 2]))
+    gain = 20 * np.log10(np.abs(respond(fine)[:, 2]))
     fc = FC_OVER_FS
     below = np.nonzero(gain < -3.0)[0]
     first = below[0]
@@ -105,16 +112,16 @@ def figures(caps, points=4001):
     f3db = x0 + (x1 - x0) * (-3.0 - y0) / (y1 - y0)
     # the ripple band gets its own grid, which ends exactly on its edge
     band = np.linspace(1e-4, fc * FP_OVER_FC, points)
-    passband = 20 * np.log10(np.abs(response(caps, band)[:, 2]))
+    passband = 20 * np.log10(np.abs(respond(band)[:, 2]))
     stop = fine >= 2.2 * fc
-    states = np.abs(response(caps, fine[fine <= 2 * fc]))
+    states = np.abs(respond(fine[fine <= 2 * fc]))
     return {
-        "gain_quarter_db": float(20 * np.log10(abs(response(caps, 0.25 * fc)[0, 2]))),
-        "gain_dc_db": float(20 * np.log10(abs(response(caps, 1e-6)[0, 2]))),
+        "gain_quarter_db": float(20 * np.log10(abs(respond(0.25 * fc)[0, 2]))),
+        "gain_dc_db": float(20 * np.log10(abs(respond(1e-6)[0, 2]))),
         "f3db_over_fc": float(f3db / fc),
         "ripple_db": float(passband.max() - passband.min()),
         "atten_db": float(-gain[stop].max()),
-        "atten_2p2_db": float(-20 * np.log10(abs(response(caps, 2.2 * fc)[0, 2]))),
+        "atten_2p2_db": float(-20 * np.log10(abs(respond(2.2 * fc)[0, 2]))),
         "peak_u1": float(states[:, 0].max() / states[:, 2].max()),
         "peak_u2": float(states[:, 1].max() / states[:, 2].max()),
         "units_per_side": int(sum(caps[name] for name in NAMES)),

@@ -3,7 +3,7 @@
 
 This is an estimate, not a noise simulation of the switched filter.  The
 sources below go through the sampled-data equations of the ladder with the
-drawn unit counts of cells/ladder.spice (model/ladder_caps.py), written as
+drawn unit counts of cells/ladder_core.spice (model/ladder_caps.py), written as
 M(z) u = q with the charges q on the right, and G_k(z) is the transfer from
 a unit charge in equation k to u3.  The band is 0 to fc, and the output is
 sampled as the benches take it, once a period at the end of phase 1.
@@ -81,7 +81,7 @@ FS = 640e3
 FC = FS * ladder_caps.FC_OVER_FS
 UNIT_F = ladder_caps.UNIT_PF * 1e-12
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LADDER = "cells/ladder.spice"
+LADDER = "cells/ladder_core.spice"
 # the figure is a schematic estimate, so the op-amp comes from its schematic even
 # where the run simulates the extracted layout through $SIGNOFF_NETLIST
 OPAMP = "cells/ota.spice"

@@ -17,7 +17,10 @@ SOURCES = {
     "ctrl_bench": "logic", "ctrl_reset": "logic", "ctrl_flow": "routed logic",
     "ctrl_cells": "logic on extracted kit cells",
     "clkgen_check": "schematic", "bias_check": "schematic", "vref_check": "schematic",
+    "network": "ideal equations, extracted network",
 }
+FILTER = ("pass_wide", "pass_narrow", "stop", "startup", "range_step", "loop_wide", "loop_narrow")
+SOURCES.update(dict.fromkeys(FILTER, "transistors, extracted op-amps and network"))
 EXTRACTED = "transistors, extracted op-amps"
 
 

@@ -14,11 +14,13 @@
 }
 
 /^x/ && /cap_mim_m3_1/ {
+  m = ""
   for (i = 1; i <= NF; i++) {
     if ($i ~ /^w=/) w = substr($i, 3)
     if ($i ~ /^l=/) l = substr($i, 3)
+    if ($i ~ /^m=/) m = " M=" substr($i, 3)
   }
-  $0 = "C" substr($1, 2) " " $2 " " $3 " sky130_fd_pr__model__cap_mim A=" w * l "p P=" 2 * (w + l) "u"
+  $0 = "C" substr($1, 2) " " $2 " " $3 " sky130_fd_pr__model__cap_mim A=" w * l "p P=" 2 * (w + l) "u" m
 }
 
 /^x/ && /res_high_po_0p35/ {
