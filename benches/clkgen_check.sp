@@ -10,25 +10,10 @@ cw_clk clk 0 10f
 
 xdut clk p1 p1d p1db p2 p2d p2db vdd_dut 0 clkgen
 
-* switch channels sit near vcmi (top plate) and vcmo (transmission gates)
+* the drawn network as the switch load, its summing nodes at vcmi and every signal at vcmo
 vtop top 0 {0.28*vdd}
 vmid mid 0 {0.5*vdd}
-
-* top-plate switches: 14 nfet_01v8_lvt w=1 l=0.15 per phase, as two of w=7
-xl1a top p1 top 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl1b top p1 top 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl2a top p2 top 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl2b top p2 top 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-
-* transmission gates: 14 nfet_01v8_lvt w=1 l=0.15 and 14 pfet_01v8_lvt w=2 l=0.35 per phase
-xl1da mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl1db mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl2da mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl2db mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xl1ba mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xl1bb mid p1db mid vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xl2ba mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xl2bb mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcore mid mid top top mid mid top top mid mid top top mid mid p1 p1d p1db p2 p2d p2db mid top vdd 0 ladder_core
 
 * op-amp cmfb switches: 12 nfet w=0.42 l=0.15 and 6 pfet w=0.42 l=0.35 per phase
 xl1ca mid p1d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -38,7 +23,7 @@ xl2ca mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.730
 xl2cb mid p2d mid 0 sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xl2cc mid p2db mid vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* clock wiring in the filter
+* clock wiring between clkgen and the network
 cw_p1 p1 0 50f
 cw_p1d p1d 0 50f
 cw_p1db p1db 0 50f

@@ -22,9 +22,9 @@ cw_idle2 idle2 vss 5f
 * the pull-downs are l=0.18, widened to keep their drive, because the l=0.15 nfet needs twice the
 * newton iterations at ff and -40 C and pushed the clock bench past 200 time points a cycle
 xstart run other pb vdd vss clkgen_nand
-xpn pfall pb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ strong, so that xrpn sets the fall
-xrpn p pfall vss sky130_fd_pr__res_high_po_0p35 l=4.5 $ 4.5 kohm, 1.3 to 2.0 ns fall into 0.13 pF
-xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1.2 ns rise at ff_hot, 2.3 ns at ss_cold
+xpn pfall pb vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.18 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ strong, so that xrpn sets the fall
+xrpn p pfall vss sky130_fd_pr__res_high_po_0p35 l=3.0 $ 3 kohm, 2.0 to 2.4 ns fall into the drawn network
+xpp p pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.18 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 1.1 ns rise at ff_hot, 2.3 ns at ss_cold; l=0.18 as for the pull-downs
 
 * delayed phase, high from the rise of p until about 5 ns after its fall
 * the offset is an rc driven from p itself, so it counts from the real edge of p
@@ -34,13 +34,13 @@ xclate late vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, small so that chargi
 xlateset late pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fills xclate in well under 1 ns
 xsense late lateb vdd vss clkgen_sense
 xhold pb lateb held vdd vss clkgen_nand
-xdbn pdbfall held vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ strong, so that xrpdbn sets the fall
-xrpdbn pdb pdbfall vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4 kohm, 1.3 to 1.9 ns fall into 0.35 pF
-xdbp pdb held vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 ns rise at ff_hot, 2.1 ns at ss_cold
+xdbn pdbfall held vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, so that xrpdbn sets the fall
+xrpdbn pdb pdbfall vss sky130_fd_pr__res_high_po_0p35 l=3.2 $ 3.2 kohm, 2.2 to 2.4 ns fall into the drawn network's pfet gates
+xdbp pdb held vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.18 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ 1.4 ns rise at ff_hot, 2.8 ns at ss_cold
 xmid held heldb vdd vss clkgen_inv
-xdn pdfall heldb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as xpn
-xrpdn pd pdfall vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ 5.5 kohm, 1.3 to 2.0 ns fall into 0.15 pF
-xdp pd heldb vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ 1.2 ns rise at ff_hot, 2.4 ns at ss_cold
+xdn pdfall heldb vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.18 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same as xpn
+xrpdn pd pdfall vss sky130_fd_pr__res_high_po_0p35 l=3.4 $ 3.4 kohm, 2.2 to 2.8 ns fall into the drawn network
+xdp pd heldb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.3 ns rise at ff_hot, 2.7 ns at ss_cold
 
 * non-overlap
 * idle is timed from pd, which turns off together with pdb, so the other phase waits until every

@@ -6,7 +6,7 @@ it at the worst corner, and again later by reading the plan against the
 specification. The drawn op-amp, the model and the control logic were
 reviewed the same way before they were built (R15 to R23), and the built
 filter in a third round (R24 to R31). R32 and R33 were found by runs once the
-model and the logic were built. Each fault below
+model and the logic were built, and R34 once the capacitor network was drawn. Each fault below
 was shown by a failing case, and the plan was fixed before the circuits were
 drawn, or where a run found it, before the part landed. No limit was eased. The last column
 names the bench, row or test that covers the case.
@@ -371,3 +371,19 @@ names the bench, row or test that covers the case.
        ``pass_narrow`` and ``stop`` print ``ready_cycles``, the last three
        also ``range_moves``, and ``range_step`` prints
        ``ready_after_change``, each with its own row.
+   * - R34
+     - serious
+     - Found by a run: the clock bench loaded each phase with the switch
+       gates and 50 fF of estimated wiring, but the drawn network alone puts
+       111 to 122 fF of wiring on each phase line (174 to 196 fF in its
+       first drawing, with a shield plate over the whole bus). With the
+       extracted network as its load, ``clkgen_check`` read a slowest edge
+       of 3.82 ns at tt and 4.61 ns at ss_cold, against 3 ns.
+     - ``clkgen_check`` is loaded by the extracted network itself, with
+       its summing nodes at vcmi and its signals at vcmo, and the op-amps'
+       CMFB switches and 50 fF of top-level wiring beside it. The shield
+       covers the phase bus only where a summing node crosses it, the
+       phase lines are 1.5 um apart, and the output stages of ``clkgen``
+       are sized for the drawn load.
+     - ``clock_edge``, ``clock_delay``, ``clock_gap``, ``clock_power_wide``
+       and ``points_clock`` at every corner.

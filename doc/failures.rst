@@ -498,3 +498,39 @@ its limit table from the packed parameter at every step, which cost
 unpacked once at time 0. These figures come from runs of the model benches
 on the work tree of 2026-12-24 with the extracted op-amp of commit
 a000588.
+
+Phase load of the drawn network
+-------------------------------
+
+The first drawing of the capacitor network put one vss met3 plate over the
+whole phase bus and the six met2 phase lines at a 0.9 um pitch. Each phase
+line then carried 174 to 196 fF of extracted wiring, 110 fF of it to the
+plate, against the 50 fF that the clock bench had assumed for all of the
+filter's clock wiring. With ``clkgen_check`` loaded by the extracted
+network, the slowest 10 to 90 % edge was 5.55 ns at tt and 6.38 ns at
+ss_cold, against the 3 ns of ``clock_edge``.
+
+The plate now covers the bus only where the summing-node ports cross it,
+and the lines stand 1.5 um apart, which leaves 111 to 122 fF a line. An
+order that alternated phase-1 and phase-2 lines, tried first so that no
+line would have a neighbour switching at the same time, coupled the rising
+edge of p2 into p1d as it held low, and the bench lost p1d's edge at tt, so
+each line keeps its own phase group beside it. The slowest edge was still
+3.82 ns at tt and 4.61 ns at ss_cold. The output stages of ``clkgen`` were
+then sized for the drawn load: pull-down resistors of 3.0 to 3.4 kohm
+instead of 4 to 5.5 kohm, with nfets and pull-up pfets widened to match.
+Sized for edges of about 2.5 ns at ss_cold, the bench took 206.5 time points
+a cycle at ss_cold and 212.75 at ff and -40 C, above the 200 of
+``points_clock``. Sized for 2.8 ns it took 200.5 at ff_hot. With the pull-up
+pfets at l = 0.18 um like the pull-downs, it takes 198.5 at tt, 194.75 at
+ss_cold, 197.75 at ff_hot and 199.5 at ff and -40 C, with its slowest edge
+at 2.51, 2.82 and 2.26 ns. These figures come from ``signoff sim`` of
+``clkgen_check`` on the work tree of 2026-12-25 before commit.
+
+Layout folders of the two drawn blocks
+--------------------------------------
+
+``layout/ota.tcl`` deletes every Magic cell in ``build/layout`` before it
+draws, so the network's cells could not share that folder. The network's
+script writes its cells into ``build/layout/ladder_core`` and its GDS
+beside ``ota.gds``.

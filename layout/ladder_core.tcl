@@ -105,14 +105,18 @@ foreach net $line_nets {
     set y_line($net) $y
     set y [expr {$y - 1.0}]
 }
+# 1.5 um apart, since the 0.9 um pitch put 45 fF between neighbours. Each phase keeps its own
+# group beside it: a line of the other group beside it coupled 0.3 V into it as it held low.
 set bus_nets {p1 p1d p1db p2 p2d p2db}
-set y 6.25
+set y 6.0
 foreach net $bus_nets {
     set y_bus($net) $y
-    set y [expr {$y - 0.9}]
+    set y [expr {$y - 1.5}]
 }
-set y_shield_bottom 0.5
+set y_bottom -2.0
+set y_shield_bottom -1.95
 set y_shield_top 7.5
+set y_rail_bottom 6.6
 set y_vss_landing 7.05
 
 # integrators with their ring x, the left half of the columns (capacitor, half, units) and
@@ -307,10 +311,10 @@ foreach {index x_ring left phase_set} $integrators {
             vbar m3 $x_bottom $y_under $y_drop 0.4
             via3_at $x_bottom $y_under
             set port_column [expr {$k == $n_left - 1 || $k == $n_left}]
-            set y_end [expr {$port_column ? 0.0 : $y_line($bottom)}]
+            set y_end [expr {$port_column ? $y_bottom : $y_line($bottom)}]
             vbar m4 $x_bottom $y_end $y_under 0.5
             via3_at $x_bottom $y_line($bottom)
-            if {$port_column} { lappend ports $bottom m4 $x_bottom 0.3 }
+            if {$port_column} { lappend ports $bottom m4 $x_bottom [expr {$y_bottom + 0.3}] }
         } else {
             lassign [dict get $branch($cap) $half] la lb g
             vbar m4 $x_top [expr {$y_drop - 0.21}] [expr {$y_first + 1.0}] 0.5
@@ -366,15 +370,18 @@ foreach {index x_ring left phase_set} $integrators {
     via3_at $x_turn_b2 $y_mid
     vbar m4 $x_turn_b2 $y_mid $y_track1 0.5
 
-    # summing-node ports straight down over the shield
-    vbar m4 $x_port_b 0.0 $y_track2 0.5
-    vbar m4 $x_port_a 0.0 $y_track2 0.5
-    lappend ports $g_b m4 $x_port_b 0.3 $g_a m4 $x_port_a 0.3
+    # summing-node ports straight down, each over its own vss shield across the phase bus
+    foreach x [list $x_port_b $x_port_a] {
+        vbar m4 $x $y_bottom $y_track2 0.5
+        rect m3 [expr {$x - 1.3}] $y_shield_bottom [expr {$x + 1.3}] $y_rail_bottom
+    }
+    lappend ports $g_b m4 $x_port_b [expr {$y_bottom + 0.3}] $g_a m4 $x_port_a [expr {$y_bottom + 0.3}]
 }
 
-# lines, shield and phase bus along the whole block
+# lines, vss rail and phase bus along the whole block; a plate over the whole bus put
+# 110 fF more on each phase and slowed its edges past 3 ns
 foreach net $line_nets { hbar m3 0.0 $block_right $y_line($net) 0.5 }
-rect m3 0.0 $y_shield_bottom $block_right $y_shield_top
+rect m3 0.0 $y_rail_bottom $block_right $y_shield_top
 foreach net $bus_nets { hbar m2 0.0 $block_right $y_bus($net) 0.4 }
 
 # ports in the subcircuit's order
@@ -385,7 +392,7 @@ foreach net {g1p g1n u1p u1n g2p g2n u2p u2n g3p g3n outp outn} {
 }
 foreach net $bus_nets { lappend pins $net m2 0.3 $y_bus($net) }
 lappend pins vcmo m3 0.3 $y_line(vcmo) vcmi m3 0.3 $y_line(vcmi) vdd m3 0.3 $y_line(vdd) \
-    vss m3 0.3 [expr {($y_shield_bottom + $y_shield_top) / 2.0}]
+    vss m3 0.3 $y_vss_landing
 set index 0
 foreach {net layer x y} $pins { name_net $net $layer $x $y [incr index] }
 
