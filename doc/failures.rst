@@ -525,7 +525,8 @@ a cycle at ss_cold and 212.75 at ff and -40 C, above the 200 of
 pfets at l = 0.18 um like the pull-downs, it takes 198.5 at tt, 194.75 at
 ss_cold, 197.75 at ff_hot and 199.5 at ff and -40 C, with its slowest edge
 at 2.51, 2.82 and 2.26 ns. These figures come from ``signoff sim`` of
-``clkgen_check`` on the work tree of 2026-12-25 before commit.
+``clkgen_check`` on the work tree of 2026-12-25 before commit, and the
+``.ci/run`` of commit 70baeab gave the same.
 
 Layout folders of the two drawn blocks
 --------------------------------------

@@ -30,21 +30,20 @@ Results
 -------
 
 The figures at every corner are in `doc/datasheet.rst`. They come from the
-`.ci/run` of commit 1151b24 on 2026-12-24, on a clean clone with an empty
-HOME, which took 5,511 s on 8 cores against the 30-minute aim (see
-`signoff/pending`). It ended SIGNOFF PASS for `signoff/ladder.toml` and for
-`signoff/ota.toml`. The commits after it change the documents, the
-datasheet images, the images' stamp, and in review the THD record's
-measurement (now the datasheet's own, with the same record), the model's
-default limit, which the benches always override, and a test that now
-fails rather than skips without Verilator. On a fresh clone of commit
-de14d40 with an empty HOME, pytest (187 passed), `make klayout-lvs` and
-`signoff run signoff/ota.toml` (SIGNOFF PASS) were run again, and
-`model_wide` at tt gave the same `dr_db` (75.2002 dB) as the `.ci/run`. The stretch power row is missed.
+`.ci/run` of commit 70baeab on 2026-12-25, on a clean clone with an empty
+HOME, which took 6,670 s on 8 cores against the 30-minute aim (see
+`signoff/pending`). It ended SIGNOFF PASS for `signoff/ladder.toml`,
+`signoff/ota.toml` and `signoff/ladder_core.toml`. The commits after it
+change only the documents and the pending list's reasons. The stretch
+power row is missed.
 Rows marked model come from the real-number model and the noise row is an
-estimate from the op-amp schematic. The others are transistor runs with the
-op-amps extracted from their layout and `rtl/ctrl.sv` co-simulated, so the
-power rows read the analog blocks' supply; `ctrl_cells` runs the logic on
+estimate from the op-amp schematic. Every other filter row is a transistor
+run with the op-amps and the capacitor network extracted from their
+layouts and `rtl/ctrl.sv` co-simulated: the gain, THD, power, phase margin,
+mismatch, stopband, start-up, range-step and time-point rows, and the
+filter side of `agreement`. The clock rows run the clock generator's
+schematic into the extracted network. The power rows read the analog
+blocks' supply; `ctrl_cells` runs the logic on
 the kit's cells, where it draws 0.40 uW at 640 kHz and 0.10 uW at 160 kHz at
 tt. `ready` rose on the 128th clock edge after reset and the 64th after each
 range change at every corner, in the co-simulated benches and on the kit
@@ -54,25 +53,31 @@ input common mode by at least 110.8 dB at fc of each range
 
 | Row | Figure | Limit | tt | Worst | Unit |
 |---|---|---|---|---|---|
-| gain_wide | pass_wide.gain_db | -1 to 1 | -0.30 | -0.31 (ff_hot) | dB |
+| gain_wide | pass_wide.gain_db | -1 to 1 | -0.31 | -0.31 (ff_hot) | dB |
 | gain_narrow | pass_narrow.gain_db | -1 to 1 | -0.31 | -0.31 (ff_hot) | dB |
-| thd_wide | pass_wide.thd_db | at most -50 | -87.9 | -82.0 (ss_cold) | dB |
+| thd_wide | pass_wide.thd_db | at most -50 | -90.1 | -84.1 (ss_cold) | dB |
 | atten_wide | model_wide.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
 | atten_narrow | model_narrow.atten_db, model | at least 30 | 36.24 | 36.24 | dB |
-| pm_wide | loop_wide.pm_deg, -40 to 85 C | at least 55 | 85.4 | 82.6 (ss_cold) | deg |
-| pm_narrow | loop_narrow.pm_deg, -40 to 85 C | at least 55 | 68.7 | 64.7 (ss_cold) | deg |
+| pm_wide | loop_wide.pm_deg, -40 to 85 C | at least 55 | 83.8 | 81.4 (ss_cold) | deg |
+| pm_narrow | loop_narrow.pm_deg, -40 to 85 C | at least 55 | 67.0 | 63.1 (ss_cold) | deg |
 | dc_gain | opamp.dc_gain_db, -40 to 85 C | at least 60 | 67.8 | 66.5 (ff_hot, 85 C) | dB |
-| power_wide | pass_wide.power_uw, analog blocks | at most 180 | 125.3 (125.7 with the logic) | | uW |
-| power_narrow | pass_narrow.power_uw, analog blocks | at most 50 | 40.2 (40.3 with the logic) | | uW |
-| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -87.1 | | dB |
-| agreement | agree.gain_error_db, model against transistors | at most 0.3 | 0.009 | 0.015 (ff_hot) | dB |
-| function | stop.atten_db, both ranges | at least 30 | 43.7 | 43.6 (ss_cold) | dB |
-| startup | startup.settle_cycles, both ranges | at most 128 | 7 | 21 (ss_cold) | cycles |
-| ctrl_ready_after_settling | startup.ready_margin_cycles, both ranges | at least 0 | 121 | 107 (ss_cold) | cycles |
-| range_cm | range_step.cm_error_mv | at most 10 | 1.80 | 1.86 (ff_hot) | mV |
+| power_wide | pass_wide.power_uw, analog blocks | at most 180 | 126.9 (127.3 with the logic) | | uW |
+| power_narrow | pass_narrow.power_uw, analog blocks | at most 50 | 40.6 (40.7 with the logic) | | uW |
+| thd_mismatch | pass_wide.thd_db, 5 samples at tt | at most -50 | -86.7 | | dB |
+| agreement | agree.gain_error_db, model against transistors | at most 0.3 | 0.010 | 0.015 (ff_hot) | dB |
+| function | stop.atten_db, both ranges | at least 30 | 43.6 | 43.5 (ss_cold) | dB |
+| startup | startup.settle_cycles, both ranges | at most 128 | 8 | 21 (ss_cold) | cycles |
+| ctrl_ready_after_settling | startup.ready_margin_cycles, both ranges | at least 0 | 120 | 107 (ss_cold) | cycles |
+| range_cm | range_step.cm_error_mv | at most 10 | 1.99 | 2.20 (ff_hot) | mV |
+| clock_edge | clkgen_check.edge_ns, into the extracted network | at most 3 | 2.52 | 2.82 (ss_cold) | ns |
+| points_pass | pass_wide.points_per_cycle | at most 200 | 134.5 | 137.8 (ff_hot) | points |
 | noise_wide | noise.out_uvrms, schematic estimate | at most 250 | 221.6 | 227.5 (ff_hot, stretch row) | uVrms |
 | dr_wide | model_wide.dr_db, model, stretch | at least 66 | 75.2 | 75.1 (ss_cold) | dB |
-| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 125.3 (missed) | | uW |
+| power_wide_stretch | pass_wide.power_uw, stretch | at most 100 | 126.9 (missed) | | uW |
+| network_cutoff | network.f3db_over_fc, extracted network | 0.99 to 1.01 | 0.999 | 0.9989 (ss_cold) | fc |
+| network_ripple | network.ripple_db, extracted network | at most 0.6 | 0.568 | 0.569 (ss_cold) | dB |
+| network_atten | network.atten_db, extracted network | at least 36 | 36.23 | 36.23 | dB |
+| network_clock_coupling | network.clock_coupling_pct, extracted network | at most 0.1 | 0.029 | 0.033 (ff_hot) | % |
 
 The noise figure is an estimate and not a simulation of the switched
 filter: .noise of one op-amp, read from its schematic, sampled in each
@@ -82,7 +87,19 @@ sampled kT/C. `make noise` prints every term.
 The drawn capacitor counts give -0.30 dB at 0.25 fc, a -3 dB point at 0.998
 fc, 0.569 dB of ripple and 36.2 dB from 2.2 fc to fs/2 in the ideal
 sampled-data equations, with ideal op-amps and switches (`caps` bench),
-from 96 units of 0.2 pF on each side.
+from 96 units of 0.2 pF on each side. With every extracted unit and
+parasitic of the drawn network in the same equations (`network` bench of
+`signoff/ladder_core.toml`) they give a -3 dB point at 0.999 fc, 0.568 dB
+of ripple and 36.2 dB, and the largest coupling from a clock phase into a
+summing node is 0.033 % of the smallest branch capacitor.
+
+Against the `.ci/run` of commit 1151b24, with the network's schematic and
+its estimated wire loads, the extracted network and the clock stages sized
+for it moved the wide-range power from 125.3 to 126.9 uW, the phase margin
+in the narrow range at ss_cold from 64.7 to 63.1 deg, the stopband at tt
+from 43.7 to 43.6 dB and the start-up at tt from 7 to 8 cycles. The gains
+at 0.25 fc stayed at -0.31 dB, and `pass_wide` took 134.5 time points a
+cycle at tt instead of 131.7.
 
 Blocks
 ------
@@ -128,8 +145,9 @@ feed, so neither crosses the bias row or the class-AB stacks. vbn reaches
 the load gates down the pair's centre line, and ctrl crosses both tracks.
 The table gives the wiring capacitance of each paired net, the sum of every
 wiring capacitor on it, read by `tools/pair_wiring.py` from the extracted
-netlist of the `.ci/run` of commit 1151b24 (the same as `signoff extract
-signoff/ota.toml ota` gave for the layout of commit a000588).
+netlist of the `.ci/run` of commit 70baeab (the same as the `.ci/run` of
+commit 1151b24 and `signoff extract signoff/ota.toml ota` for the layout of
+commit a000588 gave).
 
 | Pair | Plus (fF) | Minus (fF) | Difference |
 |---|---|---|---|
@@ -164,7 +182,9 @@ switches and op-amps.
 | switch row | one tile of six devices under each branch column | top plates to the two nfet switches, bottom plates to the transmission gates; the switch to the summing node stands apart, so that only its own gate lies within 2 um of that node |
 | bottom edge | signal lines and vcmi on met3, a vss plate on met3 over the phase bus on met2 | the plate covers the bus along the whole block, so the summing-node ports cross only the plate |
 
-The summing nodes and op-amp outputs leave on met4 at the bottom edge,
+Both layout scripts take their geometry helpers (rectangles, vias, labels
+and the generator call) from `layout/geometry.tcl`. The summing nodes and
+op-amp outputs leave on met4 at the bottom edge,
 toward the op-amps, and the phases and the other nets at the left edge. The
 network is 700.9 x 113.3 um. Its picture is `doc/ladder_core_layout.png`.
 
@@ -246,7 +266,7 @@ library. On a fresh clone
 of commit a9189e2 with an empty HOME, `make sim` took 2,133 s on 8 cores
 with its default of 4 runs at a time, while `make plots` shared the machine;
 `make test` is what `.ci/run` runs
-(5,511 s for commit 1151b24, see Results).
+(6,670 s for commit 70baeab, see Results).
 
 The project needs the `signoff` command, which judges every bench against
 the specification's limits and the project's own rows. Only a run whose
@@ -289,6 +309,7 @@ specification names the noise figure a schematic estimate.
 cross and with the passives opposite the transistors, outside CI. Its
 corners are in `benches/crossings.toml`, and its last results, from commit
 4844cfe with every row met apart from the stretch row on wide-range power,
-are in `doc/crossings.rst`. `make -j2 thd-sweep` runs the whole filter at
+are in `doc/crossings.rst`. They predate the drawn capacitor network and the
+resized `clkgen` output stages, and have not been run since. `make -j2 thd-sweep` runs the whole filter at
 0.25 fc in the wide range at tt and ss_cold from 1 Vpp differential output
 past the 1 % THD point, outside CI, and writes `doc/thd_sweep.csv`.
