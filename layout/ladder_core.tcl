@@ -57,7 +57,7 @@ set y_device 21.2
 set x_gap_a 4.75
 set x_gap_b 6.65
 
-# lines along the row, the shield over the phase bus, the bus
+# lines along the row, the vss rail above the phase bus, the bus
 set line_nets {vdd vcmi vcmo inp inn u1p u1n u2p u2n outp outn}
 set y 18.3
 foreach net $line_nets {
@@ -162,7 +162,7 @@ proc tile {name xc la lb phase_map} {
         via2_at $x $y_bar
     }
 
-    # the nfet ring to the shield, the pfet ring and its well to vdd
+    # the nfet ring to the vss rail, the pfet ring and its well to vdd
     foreach {device net} {tbn vss tbp vdd} {
         set d ${name}_$device
         set x [ring_east $d]
@@ -215,7 +215,7 @@ foreach {index x_ring left phase_set} $integrators {
         rect m3 [expr {$x - $m3_half}] [expr {$ring_y - $m3_half_y}] [expr {$x + $m3_half}] [expr {$top_y + $m3_half_y}]
         rect m4 [expr {$x + $top_left}] [expr {$ring_y - $top_half_y}] [expr {$x + 5.91}] [expr {$top_y + $top_half_y}]
 
-        # ring to the shield
+        # ring to the vss rail
         rect m3 [expr {$x - 1.0}] [expr {$y_drop - 0.21}] [expr {$x + 1.0}] [expr {$ring_y - $m3_half_y}]
         via3_at $x $y_drop
         vbar m4 $x $y_vss_landing $y_drop 0.6

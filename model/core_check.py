@@ -36,9 +36,8 @@ import ladder_caps  # noqa: E402
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
 PHASES = ("p1", "p1d", "p1db", "p2", "p2d", "p2db")
-QUIET = ("vcmo", "vcmi", "vdd", "vss")
 
-# integrator: summing node of each half (p first), its phase a, its output
+# summing node of each half (p first) and the integrating phase
 INTEGRATORS = {
     1: {"g": ("g1n", "g1p"), "phase": "p1"},
     2: {"g": ("g2n", "g2p"), "phase": "p2"},
