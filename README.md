@@ -34,8 +34,13 @@ The figures at every corner are in `doc/datasheet.rst`. They come from the
 HOME, which took 6,670 s on 8 cores against the 30-minute aim (see
 `signoff/pending`). It ended SIGNOFF PASS for `signoff/ladder.toml`,
 `signoff/ota.toml` and `signoff/ladder_core.toml`. The commits after it
-change only the documents and the pending list's reasons. The stretch
-power row is missed.
+change the documents, the pending list's reasons, three comments of
+`layout/ladder_core.tcl` and an unused constant of `model/core_check.py`.
+On a fresh clone of commit 409da45 with an empty HOME, pytest (192
+passed), `make klayout-lvs` and `signoff run` on `signoff/ota.toml` and
+`signoff/ladder_core.toml` (SIGNOFF PASS for both) were run again, and both
+layouts' GDS files differ from those of the `.ci/run` only in their time
+stamps. The stretch power row is missed.
 Rows marked model come from the real-number model and the noise row is an
 estimate from the op-amp schematic. Every other filter row is a transistor
 run with the op-amps and the capacitor network extracted from their
