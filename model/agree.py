@@ -119,7 +119,7 @@ def agree(ranges):
     except SystemExit as error:
         raise AgreeError(str(error)) from None
 
-    lines = [f"# agree: the real-number model against the whole filter with the extracted op-amps in "
+    lines = [f"# agree: the real-number model against the whole filter with the extracted op-amps and network in "
              f"{netlist}, corner {corner}, {COUNT} samples of a 0.25 fc tone after 160 settling cycles"]
     errors = []
     for range_name in ranges:

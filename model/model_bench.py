@@ -24,7 +24,7 @@ import measure  # noqa: E402
 import noise_estimate  # noqa: E402
 import opamp_figures  # noqa: E402
 
-LADDER = "cells/ladder_core.spice"
+LADDER = ladder_caps.NETLIST
 SOURCES = (HERE / "ladder_model.sv", HERE / "model_tb.sv")
 TOP = "model_tb"
 COUNT_PARAMETERS = {name: name.upper() for name in ladder_caps.NAMES}

@@ -81,7 +81,7 @@ FS = 640e3
 FC = FS * ladder_caps.FC_OVER_FS
 UNIT_F = ladder_caps.UNIT_PF * 1e-12
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-LADDER = "cells/ladder_core.spice"
+LADDER = ladder_caps.NETLIST
 # the figure is a schematic estimate, so the op-amp comes from its schematic even
 # where the run simulates the extracted layout through $SIGNOFF_NETLIST
 OPAMP = "cells/ota.spice"

@@ -16,7 +16,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 
 def flat_schematic():
     """ladder_core of the schematic with its branches and arrays expanded, as an extraction lists it."""
-    text = (ROOT / "cells/ladder_core.spice").read_text()
+    text = (ROOT / ladder_caps.NETLIST).read_text()
     subckts = {}
     for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends", text, re.S | re.M):
         body = [line.split("$")[0] for line in match.group(3).splitlines()
@@ -57,7 +57,7 @@ def run(tmp_path, header, capsys, extra=()):
 
 def test_schematic_network_gives_the_figures_of_its_counts(tmp_path, header, capsys):
     status, figures, _ = run(tmp_path, header, capsys)
-    expected = ladder_caps.figures(ladder_caps.read_counts(ROOT / "cells/ladder_core.spice"))
+    expected = ladder_caps.figures(ladder_caps.read_counts(ROOT / ladder_caps.NETLIST))
     assert status == 0
     for name in ("f3db_over_fc", "ripple_db", "atten_db", "gain_quarter_db"):
         assert figures[name] == pytest.approx(expected[name], abs=2e-4)
@@ -69,7 +69,7 @@ def test_parasitic_across_an_integrating_capacitor_adds_to_it(tmp_path, header, 
     farads = unit[0] * (10 + unit[1]) ** 2
     extra = [f"Cw0 g1n u1p {farads:.6e}", f"Cw1 g1p u1n {farads:.6e}"]
     status, figures, _ = run(tmp_path, header, capsys, extra)
-    counts = ladder_caps.read_counts(ROOT / "cells/ladder_core.spice")
+    counts = ladder_caps.read_counts(ROOT / ladder_caps.NETLIST)
     counts["ci1"] += 1
     expected = ladder_caps.figures(counts)
     assert status == 0

@@ -18,7 +18,7 @@ import opamp_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "model_test"
-COUNTS = ladder_caps.read_counts(ROOT / "cells" / "ladder_core.spice")
+COUNTS = ladder_caps.read_counts(ROOT / ladder_caps.NETLIST)
 UNLIMITED = np.array([[-1000.0, -1000.0], [1000.0, 1000.0]])
 HARD_LIMIT = np.array([[-2.4, -1.79], [-1.79, -1.79], [1.79, 1.79], [2.4, 1.79]])
 IDEAL = {"gain": 1e12, "gbw": 1e15, "slew": 1e15, "swing": 1e6, "limit": UNLIMITED}

@@ -26,7 +26,7 @@ def caps_pf(**values):
 
 
 def drawn():
-    return noise_estimate.farads(ladder_caps.read_counts(ROOT / "cells" / "ladder_core.spice"))
+    return noise_estimate.farads(ladder_caps.read_counts(ROOT / ladder_caps.NETLIST))
 
 
 # ladder transfers

@@ -31,6 +31,14 @@ def test_pair_wiring_fails_on_a_netlist_without_wiring(tmp_path):
     assert "no wiring capacitor" in result.stderr
 
 
+
+def test_pair_wiring_fails_on_a_block_with_no_known_pairs(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\nCw0 a b 1e-15\n.ends\n")
+    result = run("tools/pair_wiring.py", str(other))
+    assert result.returncode != 0
+    assert "no subcircuit of ota or ladder_core" in result.stderr
+
 def write_record(folder, amplitude, thd_db):
     """A 128-sample record of one tone period at the sampling instants, with a third harmonic."""
     folder.mkdir(parents=True)

@@ -106,7 +106,7 @@ def opamp_figures(log_path):
 
 
 def model_runner(folder, opamp):
-    counts = ladder_caps.read_counts(ROOT / "cells" / "ladder_core.spice")
+    counts = ladder_caps.read_counts(ROOT / ladder_caps.NETLIST)
     return model_bench.compile_model(folder, model_bench.parameters(counts, opamp, "wide"))
 
 

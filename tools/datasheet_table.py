@@ -16,7 +16,7 @@ SOURCES = {
     "caps": "ideal equations", "noise": "schematic estimate",
     "ctrl_bench": "logic", "ctrl_reset": "logic", "ctrl_flow": "routed logic",
     "ctrl_cells": "logic on extracted kit cells",
-    "clkgen_check": "schematic", "bias_check": "schematic", "vref_check": "schematic",
+    "clkgen_check": "schematic into the extracted network", "bias_check": "schematic", "vref_check": "schematic",
     "network": "ideal equations, extracted network",
 }
 FILTER = ("pass_wide", "pass_narrow", "stop", "startup", "range_step", "loop_wide", "loop_narrow")

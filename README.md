@@ -35,9 +35,12 @@ HOME, which took 6,670 s on 8 cores against the 30-minute aim (see
 `signoff/pending`). It ended SIGNOFF PASS for `signoff/ladder.toml`,
 `signoff/ota.toml` and `signoff/ladder_core.toml`. The commits after it
 change the documents, the pending list's reasons, three comments of
-`layout/ladder_core.tcl` and an unused constant of `model/core_check.py`.
-On a fresh clone of commit 409da45 with an empty HOME, pytest (192
-passed), `make klayout-lvs` and `signoff run` on `signoff/ota.toml` and
+`layout/ladder_core.tcl`, an unused constant of `model/core_check.py`, one
+log line of `model/agree.py`, the datasheet's source label of the clock
+rows, the place that names the counts' netlist (now `ladder_caps.NETLIST`)
+and `tools/pair_wiring.py`, which now also reads the network. On a fresh
+clone of commit 409da45 with an empty HOME, pytest (192 passed), `make
+klayout-lvs` and `signoff run` on `signoff/ota.toml` and
 `signoff/ladder_core.toml` (SIGNOFF PASS for both) were run again, and both
 layouts' GDS files differ from those of the `.ci/run` only in their time
 stamps. The stretch power row is missed.
@@ -185,13 +188,34 @@ switches and op-amps.
 | three arrays, side by side | integrators 1, 2 and 3 in 20, 12 and 16 columns of five unit rows | each column holds one capacitor of one half, column k and column N-1-k hold the same capacitor in opposite halves, and the branch columns stand between the integrating capacitor's columns; one ring of dummy units around each array, and dummies in the unused slots of the short columns |
 | below each array | two met4 summing-node tracks | the tracks swap once near the array's centre, so each summing node runs half its length on each; every other net crosses under them on met3 |
 | switch row | one tile of six devices under each branch column | top plates to the two nfet switches, bottom plates to the transmission gates; the switch to the summing node stands apart, so that only its own gate lies within 2 um of that node |
-| bottom edge | signal lines and vcmi on met3, a vss plate on met3 over the phase bus on met2 | the plate covers the bus along the whole block, so the summing-node ports cross only the plate |
+| bottom edge | signal lines, vcmi and a vss rail on met3, the six phase lines on met2 at a 1.5 um pitch | each summing-node port crosses the bus over a vss plate of its own, and each phase line has only its own phase group beside it |
 
 Both layout scripts take their geometry helpers (rectangles, vias, labels
 and the generator call) from `layout/geometry.tcl`. The summing nodes and
 op-amp outputs leave on met4 at the bottom edge,
 toward the op-amps, and the phases and the other nets at the left edge. The
-network is 700.9 x 113.3 um. Its picture is `doc/ladder_core_layout.png`.
+network is 700.9 x 115.3 um. Its picture is `doc/ladder_core_layout.png`.
+
+The paired nets carry equal wiring within 0.6 %, the sum of every wiring
+capacitor on each net as `tools/pair_wiring.py` reads it from the
+network's extracted netlist in the `.ci/run` of commit 70baeab. Each
+branch's top and bottom plates match their other half's exactly.
+
+| Pair | Plus (fF) | Minus (fF) | Difference |
+|---|---|---|---|
+| g1p/g1n | 433.77 | 432.18 | 0.4 % |
+| g2p/g2n | 257.66 | 256.08 | 0.6 % |
+| g3p/g3n | 318.06 | 316.40 | 0.5 % |
+| u1p/u1n | 656.71 | 659.04 | 0.4 % |
+| u2p/u2n | 447.57 | 449.43 | 0.4 % |
+| outp/outn | 525.13 | 522.13 | 0.6 % |
+| inp/inn | 136.71 | 136.93 | 0.2 % |
+
+The totals match, but the neighbours differ. inn runs beside u1p along the
+switch row (58.7 fF against 1.0 fF from inp to u1n), and g2n couples 8.7 fF
+to u2n against 1.4 fF from g2p to u2p. The second enters the charge
+equations behind `network_cutoff`, `network_ripple` and `network_atten`.
+The first joins two driven nets and puts no charge on a summing node.
 
 ![capacitor network layout](doc/ladder_core_layout.png)
 
