@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,21 +24,17 @@ def test_pair_wiring_sums_each_net_and_names_the_neighbour_that_differs():
     assert any(line.split()[0] == "vdd/vdd" for line in lines if line.startswith("    "))
 
 
-def test_pair_wiring_fails_on_a_netlist_without_wiring(tmp_path):
-    empty = tmp_path / "empty.spice"
-    empty.write_text(".subckt ota inp inn\n.ends\n")
-    result = run("tools/pair_wiring.py", str(empty))
+@pytest.mark.parametrize("netlist, message", [
+    (".subckt ota inp inn\n.ends\n", "no wiring capacitor"),
+    (".subckt other a b\nCw0 a b 1e-15\n.ends\n", "no subcircuit of ota or ladder_core"),
+])
+def test_pair_wiring_fails_on_a_netlist_it_cannot_pair(tmp_path, netlist, message):
+    path = tmp_path / "block.spice"
+    path.write_text(netlist)
+    result = run("tools/pair_wiring.py", str(path))
     assert result.returncode != 0
-    assert "no wiring capacitor" in result.stderr
+    assert message in result.stderr
 
-
-
-def test_pair_wiring_fails_on_a_block_with_no_known_pairs(tmp_path):
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt other a b\nCw0 a b 1e-15\n.ends\n")
-    result = run("tools/pair_wiring.py", str(other))
-    assert result.returncode != 0
-    assert "no subcircuit of ota or ladder_core" in result.stderr
 
 def write_record(folder, amplitude, thd_db):
     """A 128-sample record of one tone period at the sampling instants, with a third harmonic."""
